@@ -1,0 +1,19 @@
+#!/usr/bin/env bash
+# Project checks: the whole sign-off, then the project's own tests
+set -u
+cd "$(dirname "$0")/.."
+status=0
+
+# Run every row at every corner
+echo "== signoff run signoff/refbuf.toml"
+signoff run signoff/refbuf.toml || status=1
+
+# Show what is not met or not built yet
+echo "== signoff/pending"
+cat signoff/pending || status=1
+
+# Run the measurement tests and the null runs
+echo "== project tests"
+python3 -m pytest -v tests || status=1
+
+exit $status

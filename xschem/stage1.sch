@@ -1,0 +1,285 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Folded-cascode input stage with current buffer} -300 -1020 0 0 0.5 0.5 {}
+C {iopin.sym} -300 -900 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -300 -870 0 0 {name=p2 lab=vss}
+C {ipin.sym} -300 -840 0 0 {name=p3 lab=inp}
+C {ipin.sym} -300 -810 0 0 {name=p4 lab=inn}
+C {opin.sym} -300 -780 0 0 {name=p5 lab=cm}
+C {opin.sym} -300 -750 0 0 {name=p6 lab=o1}
+C {opin.sym} -300 -720 0 0 {name=p7 lab=pg}
+C {ipin.sym} -300 -690 0 0 {name=p8 lab=nb}
+C {ipin.sym} -300 -660 0 0 {name=p9 lab=pb}
+C {ipin.sym} -300 -630 0 0 {name=p10 lab=pc}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -860 0 0 {name=MT
+W=3.2
+L=4
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 120 -890 120 -930 {lab=vdd}
+C {lab_pin.sym} 120 -930 0 0 {name=l1 lab=vdd}
+N 80 -860 40 -860 {lab=pb}
+C {lab_pin.sym} 40 -860 0 0 {name=l2 lab=pb}
+N 120 -860 160 -860 {lab=vdd}
+C {lab_pin.sym} 160 -860 0 1 {name=l3 lab=vdd}
+T {Tail: lvt, 0.8x the bias reference, 0.9 uA at tt} 200 -890 0 0 0.25 0.25 {}
+T {Long L for output resistance} 200 -865 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -640 0 0 {name=M1
+W=48
+L=12
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 20 -610 20 -570 {lab=cm}
+C {lab_pin.sym} 20 -570 0 0 {name=l4 lab=cm}
+N -20 -640 -60 -640 {lab=inp}
+C {lab_pin.sym} -60 -640 0 0 {name=l5 lab=inp}
+N 20 -640 60 -640 {lab=tail}
+C {lab_pin.sym} 60 -640 0 1 {name=l6 lab=tail}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -640 0 0 {name=M2
+W=48
+L=12
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 220 -610 220 -570 {lab=cx}
+C {lab_pin.sym} 220 -570 0 0 {name=l7 lab=cx}
+N 180 -640 140 -640 {lab=inn}
+C {lab_pin.sym} 140 -640 0 0 {name=l8 lab=inn}
+N 220 -640 260 -640 {lab=tail}
+C {lab_pin.sym} 260 -640 0 1 {name=l9 lab=tail}
+T {Input pair: lvt fits a 0.7 V input at ss_cold} -60 -540 0 0 0.25 0.25 {}
+T {576 um2 each for lvt Vth mismatch} -60 -515 0 0 0.25 0.25 {}
+T {W/L of 4 keeps it near weak inversion} -60 -490 0 0 0.25 0.25 {}
+T {Wells tied to the common source} -60 -465 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -860 0 0 {name=M9
+W=10
+L=12
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 820 -890 820 -930 {lab=vdd}
+C {lab_pin.sym} 820 -930 0 0 {name=l10 lab=vdd}
+N 780 -860 740 -860 {lab=pg}
+C {lab_pin.sym} 740 -860 0 0 {name=l11 lab=pg}
+N 820 -860 860 -860 {lab=vdd}
+C {lab_pin.sym} 860 -860 0 1 {name=l12 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -860 0 0 {name=M10
+W=10
+L=12
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 1120 -890 1120 -930 {lab=vdd}
+C {lab_pin.sym} 1120 -930 0 0 {name=l13 lab=vdd}
+N 1080 -860 1040 -860 {lab=pg}
+C {lab_pin.sym} 1040 -860 0 0 {name=l14 lab=pg}
+N 1120 -860 1160 -860 {lab=vdd}
+C {lab_pin.sym} 1160 -860 0 1 {name=l15 lab=vdd}
+T {Load mirror: lvt keeps pg above the M7 cascode} 1240 -890 0 0 0.25 0.25 {}
+T {Long L, gm about 1.5 Gm1 for offset} 1240 -865 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -680 0 0 {name=M9C
+W=6
+L=1
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 820 -650 820 -610 {lab=pg}
+C {lab_pin.sym} 820 -610 0 0 {name=l16 lab=pg}
+N 780 -680 740 -680 {lab=pc}
+C {lab_pin.sym} 740 -680 0 0 {name=l17 lab=pc}
+N 820 -680 860 -680 {lab=vdd}
+C {lab_pin.sym} 860 -680 0 1 {name=l18 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -680 0 0 {name=M10C
+W=6
+L=1
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 1120 -650 1120 -610 {lab=o1}
+C {lab_pin.sym} 1120 -610 0 0 {name=l19 lab=o1}
+N 1080 -680 1040 -680 {lab=pc}
+C {lab_pin.sym} 1040 -680 0 0 {name=l20 lab=pc}
+N 1120 -680 1160 -680 {lab=vdd}
+C {lab_pin.sym} 1160 -680 0 1 {name=l21 lab=vdd}
+T {Load cascodes: short L, low Vdsat} 1240 -710 0 0 0.25 0.25 {}
+T {Headroom under o1 at ff_hot} 1240 -685 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -420 0 0 {name=M7
+W=10
+L=0.5
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 820 -450 820 -490 {lab=pg}
+C {lab_pin.sym} 820 -490 0 0 {name=l22 lab=pg}
+N 820 -390 820 -350 {lab=cx}
+C {lab_pin.sym} 820 -350 0 0 {name=l23 lab=cx}
+N 780 -420 740 -420 {lab=y7}
+C {lab_pin.sym} 740 -420 0 0 {name=l24 lab=y7}
+N 820 -420 860 -420 {lab=vss}
+C {lab_pin.sym} 860 -420 0 1 {name=l25 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -420 0 0 {name=M8
+W=10
+L=0.5
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 1120 -450 1120 -490 {lab=o1}
+C {lab_pin.sym} 1120 -490 0 0 {name=l26 lab=o1}
+N 1120 -390 1120 -350 {lab=cm}
+C {lab_pin.sym} 1120 -350 0 0 {name=l27 lab=cm}
+N 1080 -420 1040 -420 {lab=y8}
+C {lab_pin.sym} 1040 -420 0 0 {name=l28 lab=y8}
+N 1120 -420 1160 -420 {lab=vss}
+C {lab_pin.sym} 1160 -420 0 1 {name=l29 lab=vss}
+T {Current buffer: Gma about 0.65 mS at tt} 850 -520 0 0 0.25 0.25 {}
+T {lvt lowers y7 and y8 for more boost} 850 -495 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 560 -440 0 0 {name=R1
+W=0.35
+L=150
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 560 -470 560 -510 {lab=vdd}
+C {lab_pin.sym} 560 -510 0 0 {name=l30 lab=vdd}
+N 540 -440 500 -440 {lab=vss}
+C {lab_pin.sym} 500 -440 0 0 {name=l31 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 540 -280 0 0 {name=M5
+W=40
+L=0.5
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 560 -250 560 -210 {lab=vss}
+C {lab_pin.sym} 560 -210 0 0 {name=l32 lab=vss}
+N 520 -280 480 -280 {lab=cx}
+C {lab_pin.sym} 480 -280 0 0 {name=l33 lab=cx}
+N 560 -280 600 -280 {lab=vss}
+C {lab_pin.sym} 600 -280 0 1 {name=l34 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1400 -440 0 0 {name=R2
+W=0.35
+L=150
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 1400 -470 1400 -510 {lab=vdd}
+C {lab_pin.sym} 1400 -510 0 0 {name=l35 lab=vdd}
+N 1380 -440 1340 -440 {lab=vss}
+C {lab_pin.sym} 1340 -440 0 0 {name=l36 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 -280 0 0 {name=M6
+W=40
+L=0.5
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 1400 -250 1400 -210 {lab=vss}
+C {lab_pin.sym} 1400 -210 0 0 {name=l37 lab=vss}
+N 1360 -280 1320 -280 {lab=cm}
+C {lab_pin.sym} 1320 -280 0 0 {name=l38 lab=cm}
+N 1400 -280 1440 -280 {lab=vss}
+C {lab_pin.sym} 1440 -280 0 1 {name=l39 lab=vss}
+T {Regulation amps: gain about 16, R1 and R2 short} 1560 -450 0 0 0.25 0.25 {}
+T {Wide lvt holds cm near 0.39 V at ff_hot} 1560 -425 0 0 0.25 0.25 {}
+T {so the pair stays saturated at a 0.2 V input} 1560 -400 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -140 0 0 {name=M3
+W=16
+L=16
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 820 -170 820 -210 {lab=cx}
+C {lab_pin.sym} 820 -210 0 0 {name=l40 lab=cx}
+N 780 -140 740 -140 {lab=nb}
+C {lab_pin.sym} 740 -140 0 0 {name=l41 lab=nb}
+N 820 -140 860 -140 {lab=vss}
+C {lab_pin.sym} 860 -140 0 1 {name=l42 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -140 0 0 {name=M4
+W=16
+L=16
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 1120 -170 1120 -210 {lab=cm}
+C {lab_pin.sym} 1120 -210 0 0 {name=l43 lab=cm}
+N 1080 -140 1040 -140 {lab=nb}
+C {lab_pin.sym} 1040 -140 0 0 {name=l44 lab=nb}
+N 1120 -140 1160 -140 {lab=vss}
+C {lab_pin.sym} 1160 -140 0 1 {name=l45 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 820 20 0 0 {name=R3
+W=0.69
+L=70
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 820 50 820 90 {lab=vss}
+C {lab_pin.sym} 820 90 0 0 {name=l46 lab=vss}
+N 800 20 760 20 {lab=vss}
+C {lab_pin.sym} 760 20 0 0 {name=l47 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1120 20 0 0 {name=R4
+W=0.69
+L=70
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 1120 50 1120 90 {lab=vss}
+C {lab_pin.sym} 1120 90 0 0 {name=l48 lab=vss}
+N 1100 20 1060 20 {lab=vss}
+C {lab_pin.sym} 1060 20 0 0 {name=l49 lab=vss}
+T {Folding sinks: 2.2 uA each, long L for matching} 1240 -170 0 0 0.25 0.25 {}
+T {Degeneration holds gm near 2*Gm1} 1240 -145 0 0 0.25 0.25 {}
+T {for offset and noise} 1240 -120 0 0 0.25 0.25 {}
+N 120 -830 120 -740 {lab=tail}
+N 20 -740 120 -740 {lab=tail}
+N 120 -740 220 -740 {lab=tail}
+N 20 -740 20 -670 {lab=tail}
+N 220 -740 220 -670 {lab=tail}
+C {lab_pin.sym} 120 -740 0 1 {name=l50 lab=tail}
+N 820 -830 820 -770 {lab=n9}
+N 820 -770 820 -710 {lab=n9}
+C {lab_pin.sym} 820 -770 0 0 {name=l51 lab=n9}
+N 1120 -830 1120 -770 {lab=n10}
+N 1120 -770 1120 -710 {lab=n10}
+C {lab_pin.sym} 1120 -770 0 0 {name=l52 lab=n10}
+N 560 -410 560 -360 {lab=y7}
+N 560 -360 560 -310 {lab=y7}
+C {lab_pin.sym} 560 -360 0 0 {name=l53 lab=y7}
+N 1400 -410 1400 -360 {lab=y8}
+N 1400 -360 1400 -310 {lab=y8}
+C {lab_pin.sym} 1400 -360 0 0 {name=l54 lab=y8}
+N 820 -110 820 -60 {lab=s3}
+N 820 -60 820 -10 {lab=s3}
+C {lab_pin.sym} 820 -60 0 0 {name=l55 lab=s3}
+N 1120 -110 1120 -60 {lab=s4}
+N 1120 -60 1120 -10 {lab=s4}
+C {lab_pin.sym} 1120 -60 0 0 {name=l56 lab=s4}
