@@ -35,7 +35,7 @@ netlists, no layout extracted).
        that omega_u sits about 2x above GBW at 10 nF. The first sizing, with the paper's ratios,
        measured 7 degrees of LFL margin at 10 nF (see the design failures).
      - ``lfl`` bench and the project row lfl_margin (at least 45 degrees at 1, 3.3 and 10 nF).
-       Open: 30.0 degrees at ss_cold and 1 nF, 42.3 at tt. Listed in signoff/pending.
+       Open: 30.0 degrees at ss_cold and 1 nF, 42.3 at tt. Listed as pending.
    * - C
      - Stage-1 sinks at the plan's currents would carry gm near 10 Gm1 and dominate offset and
        noise, and loads sized for offset put the pg pole near 2 GBW.
@@ -49,8 +49,8 @@ netlists, no layout extracted).
      - Medium
      - reltol = 1e-5 in ``[spice] options``. The figures move by less than 10 % at reltol = 1e-6
        (see the tolerance record in the datasheet).
-     - Tolerance record, run once per issue; null runs of kickback and ring in
-       tests/test_null_runs.py, run by CI.
+     - Tolerance record, run once per issue; null runs of kickback and ring,
+       project tests that CI runs.
    * - E
      - The kickback residual cannot tell a good model from a bad one.
      - Medium
@@ -60,7 +60,7 @@ netlists, no layout extracted).
      - Rz at half length moves the margin by only about 13 degrees.
      - Low
      - The layout fault is Rz at a tenth of its length.
-     - Not built yet: the core is not drawn. Listed in signoff/pending.
+     - Not built yet: the core is not drawn. Listed as pending.
    * - G
      - The 2:3 mirror was written the wrong way round.
      - Medium
@@ -69,7 +69,7 @@ netlists, no layout extracted).
      - Both ratios were run once at tt (see the datasheet). Reversed, the local loop at 1 nF
        gains margin (42.3 to 47.9 degrees) while phase_margin at 10 nF falls to 47.6, so the fault
        as planned is not caught by the 1 nF row. Its entry waits for the corners to close and is
-       listed in signoff/pending.
+       listed as pending.
    * - H
      - A weak-inversion pair gives SR = I_tail/Cm under 0.15 V/us.
      - Low (stretch row)
@@ -87,7 +87,7 @@ netlists, no layout extracted).
      - High
      - ready_us is the time after which vout stays within 1 % of vin to the end of a record that
        runs 150 us past the ramp. It is left empty if vout ends outside the window.
-     - tests/test_measure.py has both cases. start_up met (14.9 us at ss_cold after the 2 us
+     - The measurement tests have both cases. start_up met (14.9 us at ss_cold after the 2 us
        ramp). The stricter measure caught a real latch at ss_cold with the 1 ms ramp, since fixed
        (see the design failures).
    * - R2-2
@@ -98,7 +98,7 @@ netlists, no layout extracted).
        with the same 4.5 us limit.
      - Open: 4.82 us at ss_cold and 1 nF. The 20 mV dip drives about 2 uA through Cm against
        1.25 uA of cascode current, and the tail that follows decays with the ss_cold GBW.
-       Listed in signoff/pending.
+       Listed as pending.
    * - R2-3
      - The Gma and pg budgets leave the local loop about 13 degrees at 1 nF.
      - High
@@ -106,4 +106,4 @@ netlists, no layout extracted).
        moved to about 10 MHz, and the LFL gain is set by C1 and C2. The 240 Gm1 that the case asks
        for is not reached. The shortfall that remains is in P2 of stage 2 and in
        the current buffer at ss_cold.
-     - lfl_margin: 30.0 degrees at ss_cold and 1 nF. Open, listed in signoff/pending.
+     - lfl_margin: 30.0 degrees at ss_cold and 1 nF. Open, listed as pending.

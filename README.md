@@ -47,7 +47,7 @@ schematic (no layout is drawn yet, so none comes from an extraction or a model).
 | Slew rate into 10 nF (stretch) | at least 0.15 V/us | 0.082 V/us, missed | ss_cold |
 
 What is not met or not built yet stands in `signoff/pending`, with its reason. The datasheet
-(doc/datasheet.rst) gives every corner, the current split and the departures from the plan.
+gives every corner, the current split and the departures from the plan.
 
 ## Commands
 
