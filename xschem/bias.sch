@@ -13,8 +13,8 @@ T {floats near vdd and n1 near ground} -420 -158 0 0 0.25 0.25 {}
 T {Gate on pc, not pb: pc sits lowest} -420 -136 0 0 0.25 0.25 {}
 T {once the lvt mirror runs} -420 -114 0 0 0.25 0.25 {}
 T {Replica of the stage-1 sinks at} 1020 -60 0 0 0.25 0.25 {}
-T {1/3.2 width, same degeneration} 1020 -38 0 0 0.25 0.25 {}
-T {Sinks carry about 2.2 uA at tt} 1020 -16 0 0 0.25 0.25 {}
+T {1/8 width, shorter degeneration} 1020 -38 0 0 0.25 0.25 {}
+T {Sinks carry about 5 uA at tt} 1020 -16 0 0 0.25 0.25 {}
 T {lvt diode at W/L = 0.2 puts the} 1300 -60 0 0 0.25 0.25 {}
 T {load cascode gates about one} 1300 -38 0 0 0.25 0.25 {}
 T {Vdsat below the mirror} 1300 -16 0 0 0.25 0.25 {}
@@ -139,7 +139,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 1100 -170 2 0 {name=R3
 W=0.69
-L=70
+L=57
 model=res_high_po
 spiceprefix=X
 mult=1

@@ -39,8 +39,8 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-N 20 -610 20 -570 {lab=cm}
-C {lab_pin.sym} 20 -570 0 0 {name=l4 lab=cm}
+N 20 -610 20 -570 {lab=f1}
+C {lab_pin.sym} 20 -570 0 0 {name=l4 lab=f1}
 N -20 -640 -60 -640 {lab=inp}
 C {lab_pin.sym} -60 -640 0 0 {name=l5 lab=inp}
 N 20 -640 60 -640 {lab=tail}
@@ -53,8 +53,8 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-N 220 -610 220 -570 {lab=cx}
-C {lab_pin.sym} 220 -570 0 0 {name=l7 lab=cx}
+N 220 -610 220 -570 {lab=f2}
+C {lab_pin.sym} 220 -570 0 0 {name=l7 lab=f2}
 N 180 -640 140 -640 {lab=inn}
 C {lab_pin.sym} 140 -640 0 0 {name=l8 lab=inn}
 N 220 -640 260 -640 {lab=tail}
@@ -64,7 +64,7 @@ T {576 um2 each for lvt Vth mismatch} -60 -515 0 0 0.25 0.25 {}
 T {W/L of 4 keeps it near weak inversion} -60 -490 0 0 0.25 0.25 {}
 T {Wells tied to the common source} -60 -465 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -860 0 0 {name=M9
-W=10
+W=25
 L=12
 nf=1
 mult=1
@@ -78,7 +78,7 @@ C {lab_pin.sym} 740 -860 0 0 {name=l11 lab=pg}
 N 820 -860 860 -860 {lab=vdd}
 C {lab_pin.sym} 860 -860 0 1 {name=l12 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -860 0 0 {name=M10
-W=10
+W=25
 L=12
 nf=1
 mult=1
@@ -92,9 +92,9 @@ C {lab_pin.sym} 1040 -860 0 0 {name=l14 lab=pg}
 N 1120 -860 1160 -860 {lab=vdd}
 C {lab_pin.sym} 1160 -860 0 1 {name=l15 lab=vdd}
 T {Load mirror: lvt keeps pg above the M7 cascode} 1240 -890 0 0 0.25 0.25 {}
-T {Long L, gm about 1.5 Gm1 for offset} 1240 -865 0 0 0.25 0.25 {}
+T {Long L, 4.3 uA at tt} 1240 -865 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -680 0 0 {name=M9C
-W=6
+W=15
 L=1
 nf=1
 mult=1
@@ -108,7 +108,7 @@ C {lab_pin.sym} 740 -680 0 0 {name=l17 lab=pc}
 N 820 -680 860 -680 {lab=vdd}
 C {lab_pin.sym} 860 -680 0 1 {name=l18 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -680 0 0 {name=M10C
-W=6
+W=15
 L=1
 nf=1
 mult=1
@@ -124,7 +124,7 @@ C {lab_pin.sym} 1160 -680 0 1 {name=l21 lab=vdd}
 T {Load cascodes: short L, low Vdsat} 1240 -710 0 0 0.25 0.25 {}
 T {Headroom under o1 at ff_hot} 1240 -685 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -420 0 0 {name=M7
-W=10
+W=25
 L=0.5
 nf=1
 mult=1
@@ -140,7 +140,7 @@ C {lab_pin.sym} 740 -420 0 0 {name=l24 lab=y7}
 N 820 -420 860 -420 {lab=vss}
 C {lab_pin.sym} 860 -420 0 1 {name=l25 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -420 0 0 {name=M8
-W=10
+W=25
 L=0.5
 nf=1
 mult=1
@@ -155,8 +155,8 @@ N 1080 -420 1040 -420 {lab=y8}
 C {lab_pin.sym} 1040 -420 0 0 {name=l28 lab=y8}
 N 1120 -420 1160 -420 {lab=vss}
 C {lab_pin.sym} 1160 -420 0 1 {name=l29 lab=vss}
-T {Current buffer: Gma about 0.65 mS at tt} 850 -520 0 0 0.25 0.25 {}
-T {lvt lowers y7 and y8 for more boost} 850 -495 0 0 0.25 0.25 {}
+T {Current buffer: 5 uA at tt, so Cm's current at} 850 -520 0 0 0.25 0.25 {}
+T {a 1 nF packet does not cut it off; lvt lowers y7, y8} 850 -495 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 560 -440 0 0 {name=R1
 W=0.35
 L=150
@@ -209,36 +209,36 @@ T {Regulation amps: gain about 16, R1 and R2 short} 1560 -450 0 0 0.25 0.25 {}
 T {Wide lvt holds cm near 0.39 V at ff_hot} 1560 -425 0 0 0.25 0.25 {}
 T {so the pair stays saturated at a 0.2 V input} 1560 -400 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -140 0 0 {name=M3
-W=16
+W=40
 L=16
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-N 820 -170 820 -210 {lab=cx}
-C {lab_pin.sym} 820 -210 0 0 {name=l40 lab=cx}
+N 820 -170 820 -210 {lab=f2}
+C {lab_pin.sym} 820 -210 0 0 {name=l40 lab=f2}
 N 780 -140 740 -140 {lab=nb}
 C {lab_pin.sym} 740 -140 0 0 {name=l41 lab=nb}
 N 820 -140 860 -140 {lab=vss}
 C {lab_pin.sym} 860 -140 0 1 {name=l42 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -140 0 0 {name=M4
-W=16
+W=40
 L=16
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-N 1120 -170 1120 -210 {lab=cm}
-C {lab_pin.sym} 1120 -210 0 0 {name=l43 lab=cm}
+N 1120 -170 1120 -210 {lab=f1}
+C {lab_pin.sym} 1120 -210 0 0 {name=l43 lab=f1}
 N 1080 -140 1040 -140 {lab=nb}
 C {lab_pin.sym} 1040 -140 0 0 {name=l44 lab=nb}
 N 1120 -140 1160 -140 {lab=vss}
 C {lab_pin.sym} 1160 -140 0 1 {name=l45 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 820 20 0 0 {name=R3
-W=0.69
-L=70
+W=1.41
+L=57
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -247,8 +247,8 @@ C {lab_pin.sym} 820 90 0 0 {name=l46 lab=vss}
 N 800 20 760 20 {lab=vss}
 C {lab_pin.sym} 760 20 0 0 {name=l47 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1120 20 0 0 {name=R4
-W=0.69
-L=70
+W=1.41
+L=57
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -256,8 +256,8 @@ N 1120 50 1120 90 {lab=vss}
 C {lab_pin.sym} 1120 90 0 0 {name=l48 lab=vss}
 N 1100 20 1060 20 {lab=vss}
 C {lab_pin.sym} 1060 20 0 0 {name=l49 lab=vss}
-T {Folding sinks: 2.2 uA each, long L for matching} 1240 -170 0 0 0.25 0.25 {}
-T {Degeneration holds gm near 2*Gm1} 1240 -145 0 0 0.25 0.25 {}
+T {Folding sinks: 5.2 uA each, long L for matching} 1240 -170 0 0 0.25 0.25 {}
+T {Degeneration holds their gm down} 1240 -145 0 0 0.25 0.25 {}
 T {for offset and noise} 1240 -120 0 0 0.25 0.25 {}
 N 120 -830 120 -740 {lab=tail}
 N 20 -740 120 -740 {lab=tail}
@@ -283,3 +283,25 @@ C {lab_pin.sym} 820 -60 0 0 {name=l55 lab=s3}
 N 1120 -110 1120 -60 {lab=s4}
 N 1120 -60 1120 -10 {lab=s4}
 C {lab_pin.sym} 1120 -60 0 0 {name=l56 lab=s4}
+T {Folding resistors: the pair and the sinks sit} 360 -120 0 0 0.25 0.25 {}
+T {I*RF below cm and cx, so the pair keeps} 360 -95 0 0 0.25 0.25 {}
+T {room at a 0.2 V input (fs, 85 C); short RF}
+T {leaves the sinks room at ff_hot} 360 -45 0 0 0.25 0.25 {} 360 -70 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 300 20 0 0 {name=RF1
+W=0.35
+L=20
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 300 -10 0 0 {name=l57 lab=cm}
+C {lab_pin.sym} 300 50 0 0 {name=l58 lab=f1}
+C {lab_pin.sym} 280 20 0 0 {name=l59 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 440 20 0 0 {name=RF2
+W=0.35
+L=20
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 440 -10 0 0 {name=l60 lab=cx}
+C {lab_pin.sym} 440 50 0 0 {name=l61 lab=f2}
+C {lab_pin.sym} 420 20 0 0 {name=l62 lab=vss}
