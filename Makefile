@@ -5,8 +5,9 @@ XSCHEM ?= xschem
 CONFIG := signoff/refbuf.toml
 BLOCKS := bias stage1 stage2 stage3
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
+JOBS ?= 3
 
-.PHONY: all netlists kickback test signoff pending clean
+.PHONY: all netlists kickback headroom test signoff pending clean
 
 all: netlists kickback
 
@@ -22,6 +23,16 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 # Run the main bench at typical
 kickback: netlists
 	signoff sim $(CONFIG) kickback --corner tt
+
+# Record the saturation margin of every MOSFET at each corner of the configuration, reference at 0.2 and 0.7 V.
+# signoff sim passes a run whose post printed no figure, so each record is checked for its figure here.
+headroom: netlists
+	signoff sim $(CONFIG) headroom --schematic -j $(JOBS) --at vref=0.2,0.7 --out build/headroom
+	@for run in build/headroom/spec/headroom/*/; do \
+	  grep -q '^sat_margin_mv = ' $$run/post.log || { echo "no sat_margin_mv in $$run"; exit 1; }; \
+	  echo "== $$(basename $$run)"; sed -n '1,4p;/^sat_margin_mv = /p' $$run/post.log; \
+	done > build/headroom/summary.txt
+	@cat build/headroom/summary.txt
 
 # Run what CI runs
 test: netlists

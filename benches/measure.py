@@ -5,6 +5,7 @@ import argparse
 import bisect
 import math
 import os
+import re
 import sys
 
 
@@ -177,6 +178,26 @@ def kickback(table, options):
     figures["dip_mv"] = dip * 1e3
     before = [value_at(times, vout, start - 50e-9) for start in starts[1:]] + [vout[-1]]
     figures["err_mv"] = max(abs(v - reference) for v in before) * 1e3
+
+    # Rebound against the dip of each counted packet
+    ratios, flat = [], []
+    for k in range(packets - options.last, packets):
+        end = starts[k] + 5e-6
+        if k + 1 < packets and starts[k + 1] <= end + slack(times):
+            points = window(times, vout, starts[k], starts[k + 1], closed=False)
+        else:
+            points = window(times, vout, starts[k], min(end, times[-1]))
+        excursions = [(time, value - reference) for time, value in points]
+        moment, deepest = max(excursions, key=lambda point: abs(point[1]))
+        if abs(deepest) < 1e-6:
+            flat.append(str(k))
+            continue
+        sign = math.copysign(1.0, deepest)
+        rebound = max([0.0] + [-sign * excursion for time, excursion in excursions if time > moment])
+        ratios.append(rebound / abs(deepest))
+    figures["rebound_pct"] = None if flat else max(ratios) * 100
+    if flat:
+        notes.append(f"packet {', '.join(flat)} moves the output by less than 1 uV, so no rebound can be scaled to it")
     return figures, notes
 
 
@@ -276,6 +297,27 @@ def startup(table, options):
     return {"ready_us": max(ready, 0.0) * 1e6}, []
 
 
+def psrr(table, options):
+    frequencies = scale(table, "frequency")
+    real = column(table, "re")
+    imaginary = column(table, "im")
+    figures, notes = {}, []
+    for label, frequency in options.at:
+        name = f"psrr_{label}_db"
+
+        # Take the grid point at the frequency itself, never an interpolation
+        index = bisect.bisect_left(frequencies, frequency * (1 - 1e-6))
+        if index == len(frequencies) or abs(frequencies[index] - frequency) > 1e-6 * frequency:
+            figures[name] = None
+            notes.append(f"the grid holds no point at {frequency:g} Hz, so {name} is not measured")
+            continue
+        gain = math.hypot(real[index], imaginary[index])
+        if gain == 0:
+            raise MeasureError(f"the supply transfer is zero at {frequency:g} Hz")
+        figures[name] = -20 * math.log10(gain)
+    return figures, notes
+
+
 def loop(table, options):
     frequencies = scale(table, "frequency")
     real = column(table, "re")
@@ -354,6 +396,14 @@ def spice_number(text):
     return value
 
 
+def labelled(text):
+    # Name the figure after the frequency as written, as in psrr_100k_db
+    label = text.strip().lower()
+    if not re.fullmatch(r"\w+", label):
+        raise argparse.ArgumentTypeError(f"not a frequency that can name a figure: {text!r}")
+    return label, spice_number(text)
+
+
 def build_parser():
     parser = Parser(prog="measure.py", allow_abbrev=False,
                     description="Print buffer figures from an ngspice wrdata file.")
@@ -389,6 +439,9 @@ def build_parser():
     sub = add(startup, "time to ready after power-up")
     sub.add_argument("--tramp", type=spice_number, required=True)
 
+    sub = add(psrr, "supply rejection at chosen frequencies")
+    sub.add_argument("--at", type=labelled, nargs="+", default=[labelled("1k"), labelled("100k")], metavar="FREQUENCY")
+
     sub = add(loop, "loop gain margins")
     sub.add_argument("--name", default="", metavar="PREFIX")
     return parser
@@ -410,11 +463,13 @@ def main(argv=None):
         sys.stderr.write(f"measure.py {options.kind}: {error}\n")
         return 1
 
-    for note in notes:
-        sys.stderr.write(f"measure.py {options.kind}: {note}\n")
+    # Write the notes last, since a caller that merges the streams quotes the last line
     for name, value in figures.items():
         if value is not None:
             print(f"{name} = {value:.6g}")
+    sys.stdout.flush()
+    for note in notes:
+        sys.stderr.write(f"measure.py {options.kind}: {note}\n")
     return 1 if None in figures.values() else 0
 
 

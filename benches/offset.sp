@@ -1,9 +1,10 @@
-offset: output error at mid-range, one mismatch sample a run
+offset: output error at the reference level, one mismatch sample a run
+.param vref=0.45
 .include spice/refbuf.spice
 
 * supply and source; a resistive input path carries no current, so vout - vin is the offset
 vdd vdd 0 {vdd}
-vsrc src 0 0.45
+vsrc src 0 {vref}
 rsrc src vin 1k
 xdut vdd 0 vin vout vout refbuf
 

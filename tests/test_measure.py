@@ -20,6 +20,10 @@ def grid(stop, step, extra=()):
     return sorted(point for point in points if 0 <= point <= stop)
 
 
+def tent(time, center, half, height):
+    return max(0.0, height * (1 - abs(time - center) / half)) if height >= 0 else -tent(time, center, half, -height)
+
+
 def write(path, names, rows, number="{: .8e}"):
     # Use the layout of ngspice wrdata with wr_vecnames
     lines = [" " + " ".join(f"{name:<15}" for name in names)]
@@ -91,6 +95,7 @@ def test_kickback_recovery_dip_and_error(tmp_path):
     assert figures["recover_us"] == pytest.approx(0.002 + 0.7 * math.log(12), rel=2e-3)
     assert figures["dip_mv"] == pytest.approx(8.0, rel=1e-4)
     assert figures["err_mv"] == pytest.approx(expected["err_mv"], rel=2e-3)
+    assert figures["rebound_pct"] == pytest.approx(0, abs=1e-6)
 
 
 def test_kickback_with_kick_on_the_first_sample(tmp_path):
@@ -133,6 +138,146 @@ def test_kickback_start_option(tmp_path):
 
 def test_kickback_record_too_short(tmp_path):
     fails("kickback", kickback_file(tmp_path / "k.dat", EARLY + LATE, stop=69_000))
+
+
+# Kickback rebound
+
+def rebound_file(path, packets, stop=70_000, first=20_000):
+    # Shape each packet as a precursor of the other sign, the dip, a rebound and a late bump of the dip's sign
+    starts = [first + 5_000 * k for k in range(len(packets))]
+    rows = []
+    for time in grid(stop, 25):
+        value = REFERENCE
+        for start, (dip, share) in zip(starts, packets):
+            local = time - start
+            value -= tent(local, 100, 50, 0.8 * dip)
+            value += tent(local, 450, 250, dip)
+            value -= tent(local, 1_500, 500, share * dip)
+            value += tent(local, 3_000, 300, share * dip / 3)
+        rows.append((time * 1e-9, value))
+    return write(path, ["time", "v(vout)"], rows)
+
+
+QUIET = [(-5e-3, 0.6)] * 5
+
+
+def test_kickback_rebound_known_answer(tmp_path):
+    packets = QUIET + [(-4e-3, 0.2), (3e-3, 0.3), (-6e-3, 0.1), (8e-3, 0.25), (-5e-3, 0.15)]
+    figures = passes("kickback", rebound_file(tmp_path / "k.dat", packets))
+    assert figures["rebound_pct"] == pytest.approx(30.0, rel=1e-6)
+    assert figures["dip_mv"] == pytest.approx(8.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("worst", [5, 9])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_kickback_rebound_takes_the_worst_counted_packet(tmp_path, worst, sign):
+    packets = QUIET + [(sign * (-1) ** k * 4e-3, 0.1) for k in range(5)]
+    packets[worst] = (packets[worst][0], 0.45)
+    figures = passes("kickback", rebound_file(tmp_path / "k.dat", packets))
+    assert figures["rebound_pct"] == pytest.approx(45.0, rel=1e-6)
+
+
+def test_kickback_rebound_counts_only_the_last_packets(tmp_path):
+    packets = QUIET + [(-4e-3, 0.1)] * 5
+    path = rebound_file(tmp_path / "k.dat", packets)
+    assert passes("kickback", path)["rebound_pct"] == pytest.approx(10.0, rel=1e-6)
+    assert passes("kickback", path, "--last", 6)["rebound_pct"] == pytest.approx(60.0, rel=1e-6)
+
+
+def test_kickback_rebound_without_overshoot_is_zero(tmp_path):
+    packets = QUIET + [(-4e-3, 0.0), (3e-3, 0.0)] * 2 + [(-5e-3, 0.0)]
+    assert passes("kickback", rebound_file(tmp_path / "k.dat", packets))["rebound_pct"] == pytest.approx(0, abs=1e-6)
+
+
+def test_kickback_rebound_window_stops_at_the_next_packet(tmp_path):
+    # With 4 us between packets the next packet's precursor lies inside 5 us, so it must not count
+    packets = [(-5e-3, 0.0)] * 10
+    rows = []
+    for time in grid(66_000, 25):
+        value = REFERENCE
+        for k, (dip, _) in enumerate(packets):
+            local = time - (20_000 + 4_000 * k)
+            value -= tent(local, 100, 50, 0.8 * dip)
+            value += tent(local, 450, 250, dip)
+        rows.append((time * 1e-9, value))
+    path = write(tmp_path / "k.dat", ["time", "v(vout)"], rows)
+    assert passes("kickback", path, "--period", 4e-6)["rebound_pct"] == pytest.approx(0, abs=1e-6)
+
+
+def test_kickback_packet_without_dip_fails(tmp_path):
+    packets = QUIET + [(-4e-3, 0.2), (3e-3, 0.3), (0.5e-6, 0.1), (8e-3, 0.25), (-5e-3, 0.15)]
+    figures, errors = fails("kickback", rebound_file(tmp_path / "k.dat", packets))
+    assert "rebound_pct" not in figures
+    assert set(figures) == {"recover_us", "dip_mv", "err_mv"}
+    assert "packet 7 " in errors
+
+
+@pytest.mark.parametrize("cell", ["n/a", "nan", "1.2.3"])
+def test_kickback_rebound_garbled_record_fails(tmp_path, cell):
+    packets = QUIET + [(-4e-3, 0.2), (3e-3, 0.3), (-6e-3, 0.1), (8e-3, 0.25), (-5e-3, 0.15)]
+    path = rebound_file(tmp_path / "k.dat", packets)
+
+    # Spoil the sample at the rebound peak of the worst packet, 26.5 us
+    def spoil(lines):
+        index = next(i for i, line in enumerate(lines) if line.split()[0] == "2.65000000e-05")
+        lines[index] = lines[index].split()[0] + " " + cell
+        return lines
+
+    figures, _ = fails("kickback", rewrite(path, spoil))
+    assert not figures
+
+
+# Supply rejection
+
+def psrr_file(path, transfer, start=10.0, points=121, per_decade=20):
+    rows = []
+    for i in range(points):
+        f = start * 10 ** (i / per_decade)
+        value = transfer(f)
+        rows.append((f, value.real, value.imag))
+    return write(path, ["frequency", "re", "im"], rows, number="{: .10e}")
+
+
+def supply_path(f):
+    # A zero at the origin and a pole at 200 kHz: 60 dB of rejection at 1 kHz, about 20.97 dB at 100 kHz
+    return 1e-6 * 1j * f / (1 + 1j * f / 200e3)
+
+
+def test_psrr_known_answer(tmp_path):
+    figures = passes("psrr", psrr_file(tmp_path / "p.dat", supply_path))
+    assert set(figures) == {"psrr_1k_db", "psrr_100k_db"}
+    assert figures["psrr_1k_db"] == pytest.approx(-20 * math.log10(abs(supply_path(1e3))), abs=1e-4)
+    assert figures["psrr_100k_db"] == pytest.approx(20 + 10 * math.log10(1.25), abs=1e-4)
+
+
+def test_psrr_of_a_gain_above_one_is_negative(tmp_path):
+    figures = passes("psrr", psrr_file(tmp_path / "p.dat", lambda f: 2.0 + 0j))
+    assert figures["psrr_1k_db"] == pytest.approx(-6.0206, abs=1e-4)
+
+
+def test_psrr_other_frequencies(tmp_path):
+    figures = passes("psrr", psrr_file(tmp_path / "p.dat", supply_path), "--at", "10k", "1meg")
+    assert set(figures) == {"psrr_10k_db", "psrr_1meg_db"}
+    assert figures["psrr_10k_db"] == pytest.approx(-20 * math.log10(abs(supply_path(1e4))), abs=1e-4)
+
+
+@pytest.mark.parametrize("start, points, missing", [(12.0, 121, {"psrr_1k_db", "psrr_100k_db"}),
+                                                    (10.0, 75, {"psrr_100k_db"}),
+                                                    (10.01, 121, {"psrr_1k_db", "psrr_100k_db"})])
+def test_psrr_grid_without_the_point_fails(tmp_path, start, points, missing):
+    figures, errors = fails("psrr", psrr_file(tmp_path / "p.dat", supply_path, start, points))
+    assert not missing & set(figures)
+    assert set(figures) == {"psrr_1k_db", "psrr_100k_db"} - missing
+    assert all(name in errors for name in missing)
+
+
+def test_psrr_zero_transfer_fails(tmp_path):
+    fails("psrr", psrr_file(tmp_path / "p.dat", lambda f: 0j))
+
+
+@pytest.mark.parametrize("text", ["1.5k", "abc", "", "k"])
+def test_psrr_garbled_frequency_fails(tmp_path, text):
+    fails("psrr", psrr_file(tmp_path / "p.dat", supply_path), "--at", text)
 
 
 # Linearity
@@ -260,9 +405,6 @@ def test_slew_small_swing_fails(tmp_path):
 # Ringing
 
 def ring_file(path, shift=0, stop=50_000, header=("time", "v(vout)"), number="{: .8e}"):
-    def tent(time, center, half, height):
-        return max(0.0, height * (1 - abs(time - center) / half))
-
     corners = [37_900, 38_000, 38_100, 39_500, 40_500, 41_900, 42_000, 42_100, 45_500, 46_000, 46_500]
     rows = []
     for time in grid(stop, 30, [corner + shift for corner in corners]):
@@ -506,14 +648,16 @@ def good_file(kind, path):
         return ring_file(path), []
     if kind == "startup":
         return startup_file(path, follower(1.2)), ["--tramp", 10e-6]
+    if kind == "psrr":
+        return psrr_file(path, supply_path), []
     return Loop(1e4, [100, 1e6]).write(path), []
 
 
-KINDS = ["kickback", "linearity", "settle", "slew", "ring", "startup", "loop"]
+KINDS = ["kickback", "linearity", "settle", "slew", "ring", "startup", "psrr", "loop"]
 COLUMNS = [("kickback", "time"), ("kickback", "v(vout)"), ("linearity", "v-sweep"), ("linearity", "v(vout)"),
            ("settle", "time"), ("settle", "v(vout)"), ("slew", "time"), ("slew", "v(vout)"), ("ring", "time"),
-           ("ring", "v(vout)"), ("startup", "time"), ("startup", "v(vdd)"), ("startup", "v(vout)"), ("startup", "v(vin)"), ("loop", "frequency"),
-           ("loop", "re"), ("loop", "im")]
+           ("ring", "v(vout)"), ("startup", "time"), ("startup", "v(vdd)"), ("startup", "v(vout)"), ("startup", "v(vin)"), ("psrr", "frequency"),
+           ("psrr", "re"), ("psrr", "im"), ("loop", "frequency"), ("loop", "re"), ("loop", "im")]
 
 
 def rewrite(path, change):
@@ -581,7 +725,7 @@ def test_header_missing(tmp_path, kind):
     fails(kind, rewrite(path, lambda lines: lines[1:]), *options)
 
 
-@pytest.mark.parametrize("kind", ["kickback", "settle", "slew", "ring", "startup", "loop"])
+@pytest.mark.parametrize("kind", ["kickback", "settle", "slew", "ring", "startup", "psrr", "loop"])
 def test_scale_not_increasing(tmp_path, kind):
     path, options = good_file(kind, tmp_path / "w.dat")
 
@@ -592,7 +736,7 @@ def test_scale_not_increasing(tmp_path, kind):
     fails(kind, rewrite(path, swap), *options)
 
 
-@pytest.mark.parametrize("kind", ["kickback", "settle", "slew", "ring", "startup", "loop"])
+@pytest.mark.parametrize("kind", ["kickback", "settle", "slew", "ring", "startup", "psrr", "loop"])
 def test_repeated_scale_value(tmp_path, kind):
     path, options = good_file(kind, tmp_path / "w.dat")
     fails(kind, rewrite(path, lambda lines: lines[:51] + lines[50:]), *options)

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 MEASURE = ROOT / "benches" / "measure.py"
 
 
-def simulate(bench, folder, *settings):
+def run(bench, folder, *settings):
     # Run one bench at typical through signoff, with the stimulus scaled by q
     command = ["signoff", "sim", "signoff/refbuf.toml", bench, "--corner", "tt", "--out", str(folder)]
     for setting in settings:
@@ -19,6 +19,11 @@ def simulate(bench, folder, *settings):
     print(" ".join(command), flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900)
     print(result.stdout[-2000:], flush=True)
+    return result
+
+
+def simulate(bench, folder, *settings):
+    result = run(bench, folder, *settings)
     assert result.returncode == 0, result.stderr[-2000:]
     with open(folder / "spec" / "values.csv", newline="") as table:
         rows = list(csv.DictReader(table))
@@ -26,22 +31,31 @@ def simulate(bench, folder, *settings):
     return rows
 
 
-def measured(path, kind):
+def measure(path, kind):
     result = subprocess.run([sys.executable, str(MEASURE), kind, str(path)], capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+    return result.returncode, figures, result.stderr
+
+
+def measured(path, kind):
+    code, figures, errors = measure(path, kind)
+    assert code == 0, errors
+    return figures
 
 
 def test_kickback_without_packets(tmp_path):
-    rows = simulate("kickback", tmp_path, "q=0")
-    for row in rows:
-        assert row["value"] != "", f"{row['row']} at {row['where']} gave no value"
-        assert float(row["value"]) < 0.45, f"{row['row']} at {row['where']}: {row['value']} us"
+    # With no packet there is no dip to scale a rebound to, so every run's post fails; read its records here
+    result = run("kickback", tmp_path, "q=0")
+    assert result.returncode != 0, "a run without packets cannot give a rebound"
+    failures = [line for line in result.stdout.splitlines() if line.startswith("kickback ")]
+    assert failures and all("no rebound can be scaled" in line for line in failures), "\n".join(failures)
     records = sorted((tmp_path / "spec" / "kickback").glob("*/kickback.dat"))
-    assert len(records) == len({row["where"] for row in rows})
+    assert len(records) == len(failures)
     for record in records:
-        figures = measured(record, "kickback")
+        code, figures, errors = measure(record, "kickback")
         print(record.parent.name, figures, flush=True)
+        assert code == 1 and "rebound_pct" not in figures and "no rebound can be scaled" in errors
+        assert figures["recover_us"] < 0.45, f"{record.parent.name}: {figures['recover_us']} us"
         assert figures["dip_mv"] < 0.025 and figures["err_mv"] < 0.025
 
 
@@ -61,4 +75,4 @@ def test_stimulus_is_seen(tmp_path, bench):
     figures = measured(record, bench)
     print(record.parent.name, figures, flush=True)
     if bench == "kickback":
-        assert figures["dip_mv"] > 1.0
+        assert figures["dip_mv"] > 1.0 and "rebound_pct" in figures

@@ -52,8 +52,9 @@ gives every corner, the current split and the departures from the plan.
 ## Commands
 
 ```
-make        # write the netlists from the xschem sources and run the kickback bench at tt
-make test   # what CI runs: the whole signoff run, the pending list and the project's tests
+make            # write the netlists from the xschem sources and run the kickback bench at tt
+make headroom   # Vds - Vdsat of every MOSFET at every corner, reference at 0.2 and 0.7 V, in build/headroom/summary.txt
+make test       # what CI runs: the whole signoff run, the pending list and the project's tests
 ```
 
 ## Tools
@@ -69,7 +70,7 @@ SIGNOFF OPEN, because every row that fails stands in `signoff/pending`.
 |---|---|
 | xschem/ | bias, stage1, stage2 and stage3 schematics and symbols, xschemrc |
 | spice/ | core.spice and refbuf.spice, the levels above the leaf cells |
-| benches/ | one ngspice deck a bench, and measure.py, which reads their waveforms |
+| benches/ | one ngspice deck a bench, measure.py, which reads their waveforms, and headroom.py, which reads the operating point |
 | signoff/ | refbuf.toml, the locked limits, pending |
 | doc/ | datasheet, design review, design failures |
 | tests/ | measurement tests and the null runs |
