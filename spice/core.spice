@@ -6,15 +6,15 @@
 .subckt core vdd vss inp inn out cmo nb pb nc pc
 * nc is not used here; it stays a port so the bias can serve later users
 x1 vdd vss inp inn cm o1 pg nb pb pc stage1
-x2 vdd vss o1 pg o3 o3p stage2
-x3 vdd vss o1 o3 o3p pb out stage3
+x2 vdd vss o1 pg o3 stage2
+x3 vdd vss o1 o3 out stage3
 
 * Cm 7.5 pF: top plate on the current-buffer node, bottom plate on cmo
-xcm cm cmo sky130_fd_pr__cap_mim_m3_1 w=61 l=61
+xcm cm cmo sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mf=25 m=25
 
 * local-loop gain set by C1 on o1 and C2 on o3; each returns to the rail of the devices its node
 * drives, so a supply step is not a gate-source step
-xc1 o1 vdd sky130_fd_pr__cap_mim_m3_1 w=39 l=39
-xc2 o3 vss sky130_fd_pr__cap_mim_m3_1 w=52 l=52
+xc1 o1 vdd sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mf=10 m=10
+xc2 o3 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mf=11 m=11
 
 .ends

@@ -6,8 +6,7 @@ S {}
 E {}
 T {Push-pull second stage with active LHP zero} -120 -480 0 0 0.5 0.5 {}
 T {Gm2: 26 uA at tt; the current raises P1 = Gmb1/Cz} 150 -360 0 0 0.25 0.25 {}
-T {push-pull from the stage-1 load mirror,} 460 -360 0 0 0.25 0.25 {}
-T {into the class-AB control through o3p} 460 -340 0 0 0.25 0.25 {}
+T {push-pull from the stage-1 load mirror} 460 -360 0 0 0.25 0.25 {}
 T {Gmb1 through Rz: zero at 1/(Rz*Cz) near 370 kHz,
 P1 = Gmb1/Cz and P2 = 1/(Rz*Cpb) set the LFL margin at 1 nF} 150 -60 0 0 0.25 0.25 {}
 T {Gmb2:Gmb1 = 2:3} 460 -60 0 0 0.25 0.25 {}
@@ -83,6 +82,7 @@ C {lab_pin.sym} 450 -100 0 1 {name=l8 lab=vss}
 N 420 -70 420 -40 {lab=vss}
 C {lab_pin.sym} 420 -40 0 0 {name=l9 lab=vss}
 N 420 -130 420 -200 {lab=o3}
+N 420 -200 420 -270 {lab=o3}
 N 420 -200 500 -200 {lab=o3}
 C {lab_pin.sym} 500 -200 0 1 {name=l10 lab=o3}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=M12
@@ -101,5 +101,3 @@ N 340 -300 380 -300 {lab=pg}
 C {lab_pin.sym} 340 -300 0 0 {name=l13 lab=pg}
 C {lab_pin.sym} 200 -200 0 0 {name=l14 lab=v2}
 C {lab_pin.sym} -60 -100 0 0 {name=l15 lab=vx}
-C {opin.sym} -160 -260 0 0 {name=p6 lab=o3p}
-C {lab_pin.sym} 420 -270 0 1 {name=l16 lab=o3p}

@@ -7,27 +7,24 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -100 60 -100 {}
-L 4 60 -100 60 100 {}
-L 4 60 100 -60 100 {}
-L 4 -60 100 -60 -100 {}
-L 4 -60 -80 -80 -80 {}
-L 4 -60 -40 -80 -40 {}
-L 4 -60 0 -80 0 {}
-L 4 -60 40 -80 40 {}
-L 4 60 -20 80 -20 {}
-L 4 60 20 80 20 {}
-B 5 -82.5 -82.5 -77.5 -77.5 {name=vdd dir=inout}
+L 4 -60 -60 60 -60 {}
+L 4 60 -60 60 60 {}
+L 4 60 60 -60 60 {}
+L 4 -60 60 -60 -60 {}
+L 4 -80 -40 -60 -40 {}
+L 4 -80 40 -60 40 {}
+L 4 -80 -20 -60 -20 {}
+L 4 -80 20 -60 20 {}
+L 4 60 0 80 0 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=vdd dir=inout}
 B 5 -82.5 37.5 -77.5 42.5 {name=vss dir=inout}
-B 5 -82.5 -42.5 -77.5 -37.5 {name=o1 dir=in}
-B 5 -82.5 -2.5 -77.5 2.5 {name=pg dir=in}
-B 5 77.5 -22.5 82.5 -17.5 {name=o3 dir=out}
-B 5 77.5 17.5 82.5 22.5 {name=o3p dir=out}
-T {vdd} -55 -86 0 0 0.2 0.2 {}
-T {o1} -55 -46 0 0 0.2 0.2 {}
-T {pg} -55 -6 0 0 0.2 0.2 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=o1 dir=in}
+B 5 -82.5 17.5 -77.5 22.5 {name=pg dir=in}
+B 5 77.5 -2.5 82.5 2.5 {name=o3 dir=out}
+T {@symname} -40 -80 0 0 0.3 0.3 {}
+T {@name} 20 -80 0 0 0.2 0.2 {}
+T {vdd} -55 -46 0 0 0.2 0.2 {}
+T {o1} -55 -26 0 0 0.2 0.2 {}
+T {pg} -55 14 0 0 0.2 0.2 {}
 T {vss} -55 34 0 0 0.2 0.2 {}
-T {o3} 55 -26 0 1 0.2 0.2 {}
-T {o3p} 55 14 0 1 0.2 0.2 {}
-T {@symname} -40 -120 0 0 0.3 0.3 {}
-T {@name} 20 -120 0 0 0.2 0.2 {}
+T {o3} 55 -6 0 1 0.2 0.2 {}
