@@ -2,12 +2,16 @@
 
 PYTHON ?= python3
 XSCHEM ?= xschem
+MAGIC ?= magic
+KLAYOUT ?= klayout
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
 CONFIG := signoff/refbuf.toml
 BLOCKS := bias stage1 stage2 stage3
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 JOBS ?= 3
 
-.PHONY: all netlists kickback headroom test signoff pending clean
+.PHONY: all netlists kickback headroom layout layout-png test signoff pending clean
 
 all: netlists kickback
 
@@ -34,11 +38,25 @@ headroom: netlists
 	done > build/headroom/summary.txt
 	@cat build/headroom/summary.txt
 
+# Draw the core from an empty cell. Magic gets no console input, so a script error ends the run
+# instead of waiting at its prompt, and the GDS must be new.
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc layout/core.tcl </dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# Draw the picture of the core for the documents
+layout-png: build/layout/core.gds
+	$(KLAYOUT) -zz -r layout/core_png.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png
+
 # Run what CI runs
-test: netlists
+test: netlists layout
 	bash tests/run.sh
 
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG)
 
 pending:

@@ -15,6 +15,6 @@ xcm cm cmo sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mf=25 m=25
 * local-loop gain set by C1 on o1 and C2 on o3; each returns to the rail of the devices its node
 * drives, so a supply step is not a gate-source step
 xc1 o1 vdd sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mf=10 m=10
-xc2 o3 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mf=11 m=11
+xc2 o3 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mf=16 m=16
 
 .ends

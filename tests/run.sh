@@ -8,6 +8,10 @@ status=0
 echo "== signoff run signoff/refbuf.toml"
 signoff run signoff/refbuf.toml || status=1
 
+# Check the drawn core: DRC, LVS, extraction and its local loop
+echo "== signoff run signoff/core.toml"
+signoff run signoff/core.toml || status=1
+
 # Show what is not met or not built yet
 echo "== signoff/pending"
 cat signoff/pending || status=1

@@ -10,7 +10,7 @@ T {push-pull from the stage-1 load mirror} 460 -360 0 0 0.25 0.25 {}
 T {Gmb1 through Rz: zero at 1/(Rz*Cz) near 370 kHz,
 P1 = Gmb1/Cz and P2 = 1/(Rz*Cpb) set the LFL margin at 1 nF} 150 -60 0 0 0.25 0.25 {}
 T {Gmb2:Gmb1 = 2:3} 460 -60 0 0 0.25 0.25 {}
-T {Rz 380 kOhm, Cz 1.15 pF} -260 -20 0 0 0.25 0.25 {}
+T {Rz 380 kOhm, Cz 1.15 pF as four 12 um MIM units} -260 -20 0 0 0.25 0.25 {}
 C {iopin.sym} -240 -420 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -240 -390 0 0 {name=p2 lab=vss}
 C {ipin.sym} -240 -350 0 0 {name=p3 lab=o1}
@@ -63,9 +63,9 @@ N -20 -150 -50 -150 {lab=vss}
 C {lab_pin.sym} -50 -150 0 0 {name=l6 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -100 -60 0 0 {name=CZ
 model=cap_mim_m3_1
-W=24
-L=24
-MF=1
+W=12
+L=12
+MF=4
 spiceprefix=X}
 N -100 -30 -100 0 {lab=vss}
 C {lab_pin.sym} -100 0 0 0 {name=l7 lab=vss}
