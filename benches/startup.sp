@@ -1,10 +1,10 @@
 startup: power-up from all nodes at 0 V
 .include spice/refbuf.spice
-.param cload=10n tramp=2u
+.param cload=10n tramp=2u vref=0.45
 
 * supply ramp, source held from t = 0, and load
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
-vsrc src 0 0.45
+vsrc src 0 {vref}
 rsrc src vin 1k
 xdut vdd 0 vin vout vout refbuf
 cload vout esr {cload}
