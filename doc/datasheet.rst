@@ -8,9 +8,9 @@ The reference buffer copies a DC reference between 0.2 and 0.7 V onto 1 to 10 nF
 in Yan, Mak, Law and Martins, "A 0.016-mm2 144-uW Three-Stage Amplifier Capable of Driving 1-to-15 nF
 Capacitive Load With >0.95-MHz GBW", Sections IV-A to IV-E.
 
-Every figure below comes from the schematic (bias and core simulated from their SPICE netlists with
-the kit's junction areas and estimated wiring, no layout extracted). Unless a line names another
-run, it comes from ``signoff run signoff/refbuf.toml``.
+The core (the three stages with Cm, Cz, C1, C2 and the stage-1 resistors) is drawn in Magic. Unless a
+line names another run, every figure below comes from ``signoff run signoff/refbuf.toml`` on the
+extracted core, with the bias simulated from its schematic because the bias is not drawn yet.
 
 Ports
 -----
@@ -44,26 +44,77 @@ Operation
 ---------
 
 The bias is a beta multiplier with K = 4 whose NMOS pair runs in weak inversion, so the gm of the
-devices it biases tracks 1/Rb. Its PMOS mirror is lvt so that it runs well below 1.7 V at -40 C. A
-start-up device with its gate on pc injects current only while the reference is off.
+devices it biases tracks 1/Rb. Its PMOS mirror is lvt so that it starts well below 1.7 V at -40 C.
+A start-up device with its gate on pc injects current only while the reference is off.
 
-Stage 1 is a PMOS-input folded cascode. The lvt input pair (48/12) feeds the folding nodes, and the
-cascode device on the output side (M8) is a common-gate current buffer whose source is cm, the node
-that Cm feeds. A common-source lvt amplifier with a res_high_po load (M6 and R2) senses cm and drives
-M8's gate, so Gma = gm8 (1 + gm6 R2), about 0.65 mS at tt, or 90 Gm1. The load is a wide-swing
-cascoded lvt mirror whose gate line pg also drives the push-pull device of stage 2.
+Stage 1 is a PMOS-input folded cascode. The lvt input pair (48/12, 1.35 uA of tail at tt) feeds
+the folding sinks through RF1 and RF2, two short res_high_po resistors that keep the pair's drains
+about 0.1 V below the folding node, so the pair stays in saturation at a 0.2 V input. The cascode
+device on the output side (M8) is a common-gate current buffer whose source is cm, the node that Cm
+feeds. A common-source lvt amplifier with a res_high_po load (M6 and R2) senses cm and drives M8's
+gate, which multiplies the buffer's transconductance. The load is a cascoded lvt mirror whose gate
+line pg also drives the push-pull device of stage 2.
 
 Stage 2 converts o1 into the gate drive of the output NMOS. M11 feeds v2, where M13 is
-diode-connected through Rz with Cz on its gate. v2 therefore shows the impedance
-(1 + s Rz Cz)/Gmb1, whose zero near 370 kHz cancels the pole of o3. M14 copies v2 into o3 at
-Gmb2:Gmb1 = 2:3 (M14:M13 = 4:6), and M12, driven from pg, pushes o3 the other way.
+diode-connected through Rz with Cz on its gate, so v2 shows the impedance (1 + s Rz Cz)/Gmb1. M14
+copies v2 into o3 at Gmb2:Gmb1 = 2:3 (M13:M14 = 18:12), and M12, driven from pg, pushes o3 the
+other way.
 
-Stage 3 is class AB. The lvt PMOS (Gmf, gate o1) shares its gate with M11, so its quiescent current
-is set by ratio, about 12 times M11's. The NMOS (GmL, gate o3) takes whatever o3 gives it to balance
-the output.
+Stage 3 is M15 (NMOS, GmL, gate o3) against M16 (lvt PMOS, gate o1). M16 shares its gate with M11,
+so its quiescent current is set by ratio, about four times M11's. M16 does not swing with the load,
+so the stage sources more than its quiescent current only by M15 backing off (see Open items).
 
-Cm (5.1 pF) has its top plate on cm. C1 (2.1 pF) on o1 and C2 (1.6 pF) on o3 set the local loop's
-gain, omega_u * CL / GmL, so that its unity-gain frequency sits about 2 times above GBW at 10 nF.
+Cm (7.2 pF, 25 MIM units) has its top plate on cm. C1 (2.9 pF, 10 units) on o1 returns to vdd, because
+o1 drives PMOS gates; C2 (4.6 pF, 16 units) on o3 returns to vss, because o3 drives an NMOS gate.
+C1 and C2 set the local loop's gain, so that its unity-gain frequency sits about 2 times above GBW
+at 10 nF and below P1 to P3 at 1 nF.
+
+Current split
+-------------
+
+From an operating-point run of the schematic netlists at a 0.45 V input (scratch netlist of the
+committed stages, outside signoff). Stage 1 counts the tail, the loads and the two regulation
+amplifiers; stage 2 counts M11 and M12; stage 3 counts M16.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Target
+     - tt
+     - ss_cold
+     - ff_hot
+     - fs_hot
+   * - bias
+     - 10 uA
+     - 5.7 uA
+     - 4.1 uA
+     - 7.6 uA
+     - 6.5 uA
+   * - stage1
+     - 60 uA
+     - 21.4 uA
+     - 14.9 uA
+     - 29.0 uA
+     - 21.6 uA
+   * - stage2
+     - 20 uA
+     - 43.2 uA
+     - 29.3 uA
+     - 59.8 uA
+     - 52.3 uA
+   * - stage3
+     - about 200 uA
+     - 102 uA
+     - 73 uA
+     - 140 uA
+     - 123 uA
+
+Stage 2 runs above its 20 uA target because its current sets P1 = Gmb1/Cz, the pole that limits the
+local loop at 1 nF. Stage 3 runs at about half of its target: with the output devices as they are,
+a larger quiescent current raises the local loop's gain at 1 nF, and the class-AB stages that would
+have put the current to use fell into a limit cycle (see the design failures). Quiescent power is
+0.300 mW at tt, against 1.05 mW.
 
 Results
 -------
@@ -76,145 +127,280 @@ Results
      - tt
      - ss_cold
      - ff_hot
+     - fs_hot
    * - Phase margin, worst of 1, 3.3, 10 nF and 0.2, 0.45, 0.7 V
      - at least 45 deg
-     - 66.6
-     - 77.6
-     - 55.1
+     - 65.0
+     - 69.3
+     - 60.6
+     - 65.8
+   * - Gain margin of the loop, worst
+     - printed
+     - 11.7 dB
+     - 13.9 dB
+     - 9.7 dB
+     - 11.0 dB
    * - Unity-gain bandwidth at 10 nF, worst reference level
      - at least 80 kHz
-     - 290 kHz
-     - 221 kHz
-     - 357 kHz
+     - 239 kHz
+     - 197 kHz
+     - 279 kHz
+     - 219 kHz
    * - 1 % settling of a 200 mV step into 10 nF
      - at most 25 us
-     - 7.65 us
-     - 8.75 us
-     - 6.50 us
+     - 12.6 us
+     - 18.0 us
+     - 9.6 us
+     - 12.2 us
    * - Static error from the best-fit line, 1.7 V
      - at most 0.5 mV
-     - 0.0003 mV
-     - 0.0005 mV
-     - 0.018 mV
+     - 0.0004 mV
+     - 0.0012 mV
+     - 0.0014 mV
+     - 0.015 mV
    * - Kickback recovery to 0.25 mV, 10 nF
      - at most 4.5 us
-     - 2.08 us
-     - 1.29 us
-     - 1.99 us
+     - 2.49 us
+     - 2.93 us
+     - 2.18 us
+     - 2.47 us
    * - Ringing 20 to 25 us after a 10 mV step
      - at most 0.1 mV
      - under 1e-6 mV
      - under 1e-6 mV
      - under 1e-6 mV
-   * - Ready after a 2 us supply ramp (1 ms ramp: 0 at every corner)
+     - under 1e-6 mV
+   * - Ready after a 2 us or 1 ms supply ramp, 10 nF
      - at most 50 us
-     - 7.2 us
-     - 14.9 us
-     - 5.7 us
-   * - Local loop margin, 1 nF (project row)
+     - 17.6 us
+     - 25.0 us
+     - 13.6 us
+     - 17.4 us
+   * - Local loop margin, 1 to 10 nF, three levels (project row)
      - at least 45 deg
-     - 42.3
-     - 30.0
-     - 50.1
+     - 56.1
+     - 54.3
+     - 56.9
+     - 51.0
+   * - PSRR at 1 kHz, 10 nF (project row)
+     - at least 60 dB
+     - 70.7 dB
+     - 68.5 dB
+     - 70.2 dB
+     - 67.9 dB
+   * - PSRR at 100 kHz, 10 nF
+     - printed
+     - 32.1 dB
+     - 29.9 dB
+     - 33.5 dB
+     - 29.4 dB
+   * - 1 % settling of the 0.2 to 0.7 V steps, 1 nF (project row)
+     - at most 25 us
+     - 8.0 us
+     - 10.9 us
+     - 4.5 us
+     - 6.1 us
+   * - Ready after a supply ramp, 1 nF, three levels (project row)
+     - at most 50 us
+     - 9.0 us
+     - 13.5 us
+     - 6.9 us
+     - 9.1 us
    * - Kickback recovery, 1 nF (project row)
      - at most 4.5 us
-     - 3.42 us
-     - 4.82 us
-     - 2.26 us
+     - 4.66 us
+     - not recovered
+     - 3.16 us
+     - 4.63 us
+   * - Kickback recovery, 3.3 nF (project row)
+     - at most 4.5 us
+     - 2.08 us
+     - 3.24 us
+     - 1.58 us
+     - 1.99 us
+   * - Kickback rebound, worst of 1, 3.3, 10 nF (project row)
+     - at most 25 %
+     - 52.9 %
+     - 75.2 %
+     - 88.2 %
+     - 44.9 %
    * - Output noise at 10 kHz (stretch)
      - at most 200 nV/rtHz
-     - 164
-     - 152
+     - 186
      - 170
+     - 193
+     - 207
    * - Slew rate into 10 nF, slower edge (stretch)
      - at least 0.15 V/us
-     - 0.129
-     - 0.082
-     - 0.178
+     - 0.049
+     - 0.036
+     - 0.062
+     - 0.048
 
-Offset sigma is 2.01 mV over 30 fixed-seed mismatch samples at tt (limit 3 mV), and quiescent power
-is 0.256 mW at tt (limit 1.05 mW).
+Offset sigma is 2.42 mV over 30 fixed-seed mismatch samples at tt (limit 3 mV). Quiescent power is
+0.300 mW at tt (limit 1.05 mW). At ss_cold and 1 nF the kickback packets are not back within
+0.25 mV before the next packet (0.86 mV left), so recovery and rebound have no value there.
 
-Current split and budgets
--------------------------
+Mismatch
+--------
 
-The split comes from an operating-point run of the same netlists at a 0.45 V input, outside signoff.
+Every mismatch figure uses 30 fixed-seed samples.
 
 .. list-table::
    :header-rows: 1
 
-   * - Block
-     - Plan (ceiling)
+   * - Figure
+     - Where
+     - Limit
+     - Result
+   * - Offset sigma at 0.45 V
      - tt
-     - ss_cold
-     - ff_hot
-   * - bias
-     - 10 uA
-     - 5.7 uA
-     - 4.1 uA
-     - 7.6 uA
-   * - stage1
-     - 60 uA
-     - 15.5 uA
-     - 10.6 uA
-     - 21.2 uA
-   * - stage2
-     - 20 uA
-     - 14.7 uA
-     - 11.6 uA
-     - 18.8 uA
-   * - stage3
-     - about 200 uA
-     - 106 uA
-     - 88 uA
-     - 132 uA
+     - at most 3 mV
+     - 2.42 mV
+   * - Offset sigma at 0.2 and 0.7 V
+     - tt
+     - at most 3 mV
+     - 2.40 and 2.43 mV
+   * - Offset sigma at 0.2 and 0.7 V
+     - fs_hot
+     - at most 3 mV
+     - 2.34 and 2.30 mV
+   * - Static error, every sample
+     - fs_hot, 1.7 V
+     - at most 0.5 mV
+     - 0.149 mV worst
+   * - Phase margin, every sample
+     - ff_hot, 10 nF, 0.7 V
+     - at least 45 deg
+     - 59.5 deg worst
 
-At tt, Gm1 is 7.2 uS, GBW = Gm1/Cm is 222 kHz, GmL is 1.84 mS and the local loop crosses at
-5.3 MHz (1 nF), 1.76 MHz (3.3 nF) and 0.65 MHz (10 nF) with 42.3, 66.1 and 62.6 degrees.
+Headroom
+--------
 
-Departures from the plan
-------------------------
+``make headroom`` runs an operating point of the follower with ``signoff sim --schematic`` at each
+corner with the input at 0.2 and 0.7 V, and lists Vds - Vdsat for every MOSFET. BSIM4's Vdsat does not
+fall below about 2kT/q in weak inversion, so the margin is taken against the larger of Vdsat and
+4kT/q (80 mV at -40 C, 104 mV at 27 C, 124 mV at 85 C). The start-up device, which is meant to be
+off, is left out. The worst device at each point:
 
-- C1 and C2 are added on o1 and o3. Without them the local loop's gain is set by parasitics and its
-  unity-gain frequency lands far above P1 to P3 (see the design failures).
-- The current buffer's local loop is a common-source lvt amplifier with a res_high_po load rather
-  than the paper's arrangement, because the folding node sits at 0.39 to 0.50 V and a sense device
-  with its gate there fits the 1.7 V headroom. Its gain is set by the drop across R1 and R2.
-- Stage 2 has no nb or pb port. The active zero is Rz from v2 to M13's gate with Cz on that gate, and
-  M14 copies v2 into o3.
-- The output stage runs at 106 uA at tt, under the plan's 200 uA, and GmL is 1.84 mS against the
-  budget of 2 mS. A larger output current raises the local loop's gain, which the margin at 1 nF
-  cannot absorb.
-- The stage-1 loads, cascodes, tail, M11, M12, the output PMOS and the bias mirror are lvt. The
-  pfet_01v8 threshold of 1.17 V at ss_cold leaves no room under o1 and pg, and keeps the bias from
-  starting below 1.7 V.
-- I_tail/Gm1 is 0.13 V, under the 0.15 V of the plan, because a larger tail raises GBW at ff_hot
-  beyond what the 10 nF margin allows. The slew row (stretch) misses at tt and ss_cold.
-- nc is generated by the bias but not used by the core.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0.2 V input
+     - 0.7 V input
+   * - tt
+     - M9, 78 mV
+     - M9, 78 mV
+   * - ss_cold
+     - M9, 68 mV
+     - M9, 68 mV
+   * - ff_hot
+     - M4 and M3, 22 mV
+     - M4 and M3, 22 mV
+   * - fs_hot
+     - M9C, 57 mV
+     - M9C, 57 mV
+
+The folding sinks M3 and M4 are the only devices under 50 mV, at ff_hot. RF1 and RF2 trade the
+sinks' room at ff_hot against the input pair's at fs_hot (62 mV at a 0.2 V input), and 20 um of
+res_high_po is the length at which both keep some. At 22 mV the sinks still hold their output
+resistance: static error is 0.0014 mV at ff_hot. The load cascode M10C keeps 319 mV or more at every
+point.
+
+Crossings
+---------
+
+The block benches were run once, outside CI, at the crossings of the specification's ranges, on a
+scratch netlist of the committed schematics (no extraction): ss at 1.7 V and 85 C; ff at 1.7 V and
+85 C; ff at 1.7 V and -40 C with high passives; ss at 1.9 V and 85 C with low passives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, 1.7 V, 85 C
+     - ff, 1.7 V, 85 C
+     - ff, 1.7 V, -40 C, high
+     - ss, 1.9 V, 85 C, low
+   * - Phase margin, 10 nF, 0.2 and 0.7 V
+     - 57.4 deg
+     - 62.9 deg
+     - 70.5 deg
+     - 49.4 deg
+   * - Local loop margin, 1 nF, 0.2 and 0.7 V
+     - 64.8 deg
+     - 63.0 deg
+     - 62.8 deg
+     - 68.6 deg
+   * - Kickback recovery, 10 nF
+     - 2.66 us
+     - 2.64 us
+     - 2.93 us
+     - 2.28 us
+   * - Kickback recovery, 1 nF
+     - 3.25 us
+     - 3.58 us
+     - not recovered
+     - 2.01 us
+   * - Static error
+     - 0.0006 mV
+     - 0.0013 mV
+     - 0.0003 mV
+     - 0.0009 mV
+   * - Worst Vds - Vdsat
+     - M3, M4, 65 mV
+     - M3, M4, 27 mV
+     - M9, 66 mV
+     - M3, M4, 60 mV
+
+Every binding row holds at the crossings. The thinnest is the phase margin at ss, 1.9 V, 85 C with
+low passives (49.4 degrees at 0.2 V and 10 nF), where GBW is highest. The kickback at 1 nF with
+fast, cold devices and high passives fails as it does at ss_cold; it is covered by the pending
+project row.
+
+Simulator tolerance
+-------------------
+
+All runs use reltol = 1e-5. The sub-millivolt benches were run once more at reltol = 1e-6, at tt, with
+``signoff sim`` on a copy of the configuration. Kickback recovery, dip, residual and rebound at 1, 3.3
+and 10 nF moved by 1.3 % or less, linearity and offset did not move, and the ringing stayed at the
+numerical floor (under 2e-7 mV) at both settings. The null runs (kickback with no packet, ring with no
+step) are project tests that CI runs.
+
+Layout
+------
+
+.. image:: core_layout.png
+
+``make layout`` runs layout/core.tcl in Magic and writes build/layout/core.gds; ``make layout-png``
+redraws the picture above from it (layout/core_png.py). The core is 250.5 x 171.3 um. The input pair
+is two rows of 12/12 units in common centroid (D A B B A D over D B A A B D) with shorted dummies in
+its own guard ring; the sinks, the load mirror and the 2:3 mirror are interdigitated unit cells;
+every capacitor is an array of one 12 x 12 um MIM unit; Rz and the stage-1 resistors are unit
+segments in series. ``signoff run signoff/core.toml`` passes DRC (KLayout and Magic), LVS and
+extraction (2.2 pF of wiring capacitance). The drawn wiring costs the local loop about 10 degrees at 1 nF
+against the schematic, mostly on the zero network and on cm.
+
+The core takes 0.056 mm2, against a target of 0.03 mm2. The MIM arrays take most of it, and the
+wiring channel between the device rows is not compacted.
 
 From 0.35 um to SKY130
 ----------------------
 
 The paper's 2 V, 0.35 um design is carried over with these changes. Intrinsic gain per device is
 lower, so the stage-1 load is cascoded (pc). Headroom at 1.7 V is short, so the input pair and every
-PMOS whose gate sets a high-impedance node are lvt. Cm, Cz, C1 and C2 are MIM (cap_mim_m3_1), and Rz,
-R1, R2 and the degeneration resistors are res_high_po. The paper's GBW of about 1 MHz drops to about
-0.25 MHz, because the local loop's poles in SKY130 sit near 10 to 20 MHz and the loop has to stay
-stable down to 1 nF.
+PMOS whose gate sets a high-impedance node are lvt, and the folding node is split by RF1 and RF2 to
+leave the pair room at 0.2 V. Cm, Cz, C1 and C2 are MIM (cap_mim_m3_1), and Rz, R1, R2, RF1, RF2 and
+the degeneration resistors are res_high_po. The paper's GBW of about 1 MHz drops to about 0.24 MHz,
+because the local loop's poles in SKY130 sit near 10 to 20 MHz and the loop has to stay stable down
+to 1 nF. C1 and C2 are added on o1 and o3 to set the local loop's gain, which the paper's parasitics
+set.
 
-Simulator tolerance
--------------------
+Open items
+----------
 
-All runs use reltol = 1e-5. The sub-millivolt figures were run once more at reltol = 1e-6, at tt, with
-``signoff sim`` on a copy of the configuration. Kickback recovery, dip and residual at 1, 3.3 and
-10 nF moved by less than 0.1 %, the linearity and offset figures did not move, and the ringing stayed
-at the numerical floor (under 1e-8 mV) at both settings. The null runs (kickback with no packet,
-ring with no step) are project tests that CI runs.
-
-Mirror ratio
-------------
-
-The active-zero mirror was run once with the ratio reversed (M14:M13 = 6:4), at tt, with
-``signoff sim`` on a copy of the project. The local loop at 1 nF moved from 42.3 to 47.9 degrees,
-because the lower M11 current lowers the output current and so the loop's gain, and the outer margin
-at 10 nF fell from 67.5 to 47.6 degrees at 0.45 V.
+The list that CI prints, signoff/pending, is the authority. At the time of this run it holds the
+real-number model, kickback recovery at 1 nF and ss_cold, the kickback rebound (finding J: the output
+stage is not class AB), the core's own local-loop row (the bias is not drawn), the reversed-mirror
+fault (caught by LVS, not by a simulated row) and the plain-Miller fault.

@@ -1,11 +1,15 @@
 Design review
 =============
 
-This table holds every finding of the plan's review (A to I) and of the second review of the plan
-(R2-1 to R2-3), with the case that fails, its severity, the fix or the reason for none, and the test
-or run that covers it. Figures name the run that made them. Unless a row says otherwise they come
-from ``signoff run signoff/refbuf.toml`` on the schematic (bias and core simulated from their SPICE
-netlists, no layout extracted).
+This table holds every finding of the plan's review (A to I), of the second review of the plan
+(R2-1 to R2-3), of the review of the first circuit (J to N), and of the reviews of the changes made
+since (P1 to P6 for the class-AB proposal, Q rows for the circuit as built). Each row gives the case
+that fails, its severity, the fix or the reason for none, and the test or run that covers it.
+
+Unless a row says otherwise, figures come from ``signoff run signoff/refbuf.toml`` on the extracted
+core with the bias simulated from its schematic, at tt, ss_cold, ff_hot and fs_hot. "Scratch
+netlist" means the same stages typed into a throwaway ngspice netlist with estimated wiring,
+simulated directly with the kit's models.
 
 .. list-table::
    :header-rows: 1
@@ -21,89 +25,153 @@ netlists, no layout extracted).
        (abs(Vth) 1.15 V at -40 C).
      - High
      - The pair is pfet_01v8_lvt with its well on the common source. The stage-1 loads and
-       cascodes, M11, M12 and the output PMOS are lvt as well, because their gates set o1 and pg
-       and pfet_01v8 leaves no room under them at ss_cold.
-     - static_error at every corner and phase_margin at vref 0.2, 0.45 and 0.7 V. Met: worst
-       static error 0.018 mV at ff_hot and 1.7 V. At ff_hot with a 0.2 V input the pair sits at the
-       edge of saturation (Vds 0.03 to 0.06 V against Vdsat 0.07 V); the error is still under
-       0.02 mV.
+       cascodes, M11, M12, M16 and the bias mirror are lvt as well.
+     - static_error at every corner, phase_margin at vref 0.2, 0.45 and 0.7 V. Met: worst static
+       error 0.015 mV at fs_hot.
    * - B
-     - The local loop had no gain budget. A stage 2 sized like the paper's puts the LFL unity-gain
-       frequency near 30 MHz at 10 nF, above P1 to P3.
+     - The local loop had no gain budget; a paper-like stage 2 puts its unity-gain frequency far
+       above P1 to P3.
      - High
-     - The LFL gain (omega_u * CL / GmL) is set by two MIM capacitors, C1 on o1 and C2 on o3, so
-       that omega_u sits about 2x above GBW at 10 nF. The first sizing, with the paper's ratios,
-       measured 7 degrees of LFL margin at 10 nF (see the design failures).
-     - ``lfl`` bench and the project row lfl_margin (at least 45 degrees at 1, 3.3 and 10 nF).
-       Open: 30.0 degrees at ss_cold and 1 nF, 42.3 at tt. Listed as pending.
+     - C1 on o1 and C2 on o3 set the loop's gain. Stage 2 and the current buffer run at higher
+       current to raise P1 and P3.
+     - ``lfl`` bench, project row lfl_margin at 1, 3.3 and 10 nF and three input levels. Met:
+       51.0 degrees worst (fs_hot, 1 nF).
    * - C
-     - Stage-1 sinks at the plan's currents would carry gm near 10 Gm1 and dominate offset and
-       noise, and loads sized for offset put the pg pole near 2 GBW.
+     - Stage-1 sinks at the plan's currents carry gm near 10 Gm1 and dominate offset and noise.
      - Medium
-     - Stage 1 draws 15.5 uA at tt. Sinks are 16/16 at 2.2 uA with 37 kOhm of res_high_po,
-       loads 10/12 lvt at 1.7 uA. M12 shares pg with L = 2 to keep gate area off pg.
-     - offset_sigma met (2.01 mV, 30 samples at tt); output_noise met at every corner (stretch);
-       phase_margin met at ss_cold and ff_hot.
+     - Stage 1 draws 21 uA at tt. The sinks are 40/16 with res_high_po degeneration. The tail was
+       raised 1.5 times when the folding currents went up, to hold the offset.
+     - offset_sigma met (2.42 mV, 30 samples at tt); output_noise (stretch) 207 nV/rtHz at fs_hot,
+       missed and printed.
    * - D
      - Default reltol accepts sub-millivolt errors in the figures.
      - Medium
-     - reltol = 1e-5 in ``[spice] options``. The figures move by less than 10 % at reltol = 1e-6
-       (see the tolerance record in the datasheet).
-     - Tolerance record, run once per issue; null runs of kickback and ring,
-       project tests that CI runs.
+     - reltol = 1e-5 in ``[spice] options``.
+     - Tolerance record in the datasheet (reltol 1e-6, every figure moved by under 1.3 %); null
+       runs of kickback and ring as project tests.
    * - E
      - The kickback residual cannot tell a good model from a bad one.
      - Medium
-     - The main-function rows use recover_us; the bench also prints dip_mv and err_mv.
-     - function_tt and function met (2.08 us at tt). The model comparison waits for the model.
+     - The main-function rows use recover_us; the bench also prints dip_mv, err_mv and
+       rebound_pct.
+     - function_tt and function met (2.93 us worst, ss_cold). The model comparison waits for the
+       model.
    * - F
      - Rz at half length moves the margin by only about 13 degrees.
      - Low
-     - The layout fault is Rz at a tenth of its length.
-     - Not built yet: the core is not drawn. Listed as pending.
+     - The layout fault draws Rz at a tenth of its length.
+     - fault_rz_tenth, caught by phase_margin (``signoff run``, faults check). LVS also flags the
+       length on this kit (``signoff extract``).
    * - G
      - The 2:3 mirror was written the wrong way round.
      - Medium
-     - M14:M13 = 4:6 in stage 2, so Gmb2:Gmb1 = 2:3 as in the paper. The reversed mirror is the
-       planted fault.
-     - Both ratios were run once at tt (see the datasheet). Reversed, the local loop at 1 nF
-       gains margin (42.3 to 47.9 degrees) while phase_margin at 10 nF falls to 47.6, so the fault
-       as planned is not caught by the 1 nF row. Its entry waits for the corners to close and is
-       listed as pending.
+     - M13:M14 = 18:12 (three and two 6 um units), so Gmb2:Gmb1 = 2:3.
+     - fault_mirror_reversed, drawn reversed: no simulated row fails (phase margin at ff_hot and
+       10 nF 60.6 to 51.3 degrees, the local loop at 1 nF rises); LVS catches it in
+       ``signoff run signoff/core.toml``. Listed as pending.
    * - H
      - A weak-inversion pair gives SR = I_tail/Cm under 0.15 V/us.
      - Low (stretch row)
-     - Not fixed. The tail is 0.8 uA against 5.1 pF, because a larger tail raises GBW at ff_hot
-       beyond what the 10 nF margin allows.
-     - slew_rate (stretch): 0.129 V/us at tt, 0.082 V/us at ss_cold, 0.178 V/us at ff_hot.
+     - Not fixed. Slew into 10 nF is set by the output stage, which sources only its quiescent
+       current (finding J).
+     - slew_rate (stretch): 0.036 V/us at ss_cold, 0.062 V/us at ff_hot, missed and printed.
    * - I
      - A constant-gm bias raises the output overdrive at ff_hot, where out at 0.2 V nears triode.
      - Medium
-     - GmL is 60/0.5 with Vdsat 0.13 V at ff_hot against Vds 0.2 V.
-     - phase_margin, unity_gain_bw and stability at vref 0.2, 0.45 and 0.7 V: met.
+     - M15 is 60/0.5.
+     - phase_margin, unity_gain_bw and stability at three reference levels: met. M15 keeps
+       75 mV over Vdsat at ff_hot with out at 0.2 V (``make headroom``).
    * - R2-1
      - The start-up measure passes a buffer whose output crosses the window on its way to a rail,
        or latches there after starting.
      - High
      - ready_us is the time after which vout stays within 1 % of vin to the end of a record that
-       runs 150 us past the ramp. It is left empty if vout ends outside the window.
-     - The measurement tests have both cases. start_up met (14.9 us at ss_cold after the 2 us
-       ramp). The stricter measure caught a real latch at ss_cold with the 1 ms ramp, since fixed
-       (see the design failures).
+       runs 150 us past the ramp.
+     - Measurement tests; start_up met (25.0 us worst, ss_cold, 2 us ramp).
    * - R2-2
-     - Kickback is simulated only at 10 nF, where the disturbance is ten times smaller than at
-       1 nF and the current buffer is not stressed.
+     - Kickback is simulated only at 10 nF.
      - High
-     - Project row kickback_small_load runs the kickback bench at 1 and 3.3 nF at every corner
-       with the same 4.5 us limit.
-     - Open: 4.82 us at ss_cold and 1 nF. The 20 mV dip drives about 2 uA through Cm against
-       1.25 uA of cascode current, and the tail that follows decays with the ss_cold GBW.
-       Listed as pending.
+     - Project row kickback_small_load runs the kickback bench at 1 and 3.3 nF.
+     - Open: the packets at ss_cold and 1 nF are not recovered before the next one (0.86 mV left).
+       Attempts recorded in the design failures. Listed as pending.
    * - R2-3
      - The Gma and pg budgets leave the local loop about 13 degrees at 1 nF.
      - High
-     - Gma is 0.65 mS (90 Gm1), raised by shorter R1 and R2 after the regulation node's pole had
-       moved to about 10 MHz, and the LFL gain is set by C1 and C2. The 240 Gm1 that the case asks
-       for is not reached. The shortfall that remains is in P2 of stage 2 and in
-       the current buffer at ss_cold.
-     - lfl_margin: 30.0 degrees at ss_cold and 1 nF. Open, listed as pending.
+     - Stage 2 at three times and the current buffer at 2.3 times their first currents, C2 grown.
+     - lfl_margin met (51.0 degrees worst, fs_hot, 1 nF).
+   * - J
+     - The output stage sources current only by M15 backing off: a 10 mV step into 10 nF
+       overshoots 26 % at tt, and at 1 nF and ss_cold a -20 pC packet rebounds +21 mV after a
+       17 mV dip.
+     - High
+     - Not fixed. Four class-AB output stages were built and each fell into a large-signal limit
+       cycle at 1 nF (see the design failures, "Class-AB output at 1 nF"). The output stage stays
+       M16 from o1 and M15 from o3. The 10 mV step still overshoots 24 % at tt (scratch netlist).
+     - Project row kickback_rebound: 44.6 to 51.5 % at 10 nF, up to 88 % at 1 nF, against 25 %.
+       Listed as pending with its attempts. Project rows full_step_small_load and
+       start_up_small_load hold any later class-AB stage to the cases the attempts failed.
+   * - K
+     - The input pair leaves saturation at a 0.2 V input, and static error fails under mismatch at
+       fs, 1.7 V, 85 C (2.65 mV worst of 30 samples).
+     - High
+     - RF1 and RF2 (res_high_po) put the pair's drains and the sinks below the folding node, so the
+       pair has room at 0.2 V while cm stays where M6 holds it.
+     - Corner fs_hot in the configuration; static_error_mismatch met (0.149 mV worst of 30 samples
+       at fs_hot); offset_sigma_ends met (2.43 mV worst, 0.7 V at tt). The pair keeps 62 mV over
+       Vdsat at fs_hot and 0.2 V.
+   * - L
+     - The stage-1 load cascode M10C is in triode at ff_hot (-59 mV), and the design-failures note
+       said it was fixed.
+     - Medium
+     - M11 3/1 and M16 12/1 run at a higher overdrive, which lowers o1. The note is corrected.
+     - ``make headroom`` at every corner and at 0.2 and 0.7 V: M10C keeps 319 mV or more. The
+       record is in the datasheet, with the devices under 50 mV and their reasons.
+   * - M
+     - C1 ties o1 to vss though o1 drives PMOS gates (54 dB PSRR at 1 kHz).
+     - Medium
+     - C1 returns to vdd; C2 (o3, an NMOS gate) stays on vss.
+     - Project row psrr met (67.9 dB worst at 1 kHz, fs_hot); fault_c1_to_vss, the layout with C1
+       on vss again, is caught by psrr.
+   * - N
+     - The gain margin is thin at 10 nF (8.6 to 8.8 dB).
+     - Low
+     - None asked. The gain margin per corner is in the datasheet.
+     - ``loop`` bench: 9.7 dB worst at ff_hot, 10 nF.
+   * - P1
+     - The floating class-AB proposal oscillates at 1 nF after a full-range 10 ns input step and
+       after a 2 us supply ramp (1.04 V peak to peak at 1.04 MHz at tt).
+     - High
+     - The proposal was not adopted, and neither were three later class-AB stages, which failed
+       the same case (design failures).
+     - Project rows full_step_small_load (10.9 us worst, ss_cold) and start_up_small_load (13.5 us
+       worst, ss_cold) met on the adopted circuit.
+   * - P2
+     - In the same proposal the local loop at ss_cold, 1 nF, 0.7 V has -10 degrees, and the closed
+       follower oscillates at 6.6 MHz with no stimulus.
+     - High
+     - Not adopted. lfl_margin now runs at 0.2, 0.45 and 0.7 V.
+     - lfl_margin met at every level (54.3 degrees worst at ss_cold).
+   * - P3
+     - In the same proposal the translinear loops do not set the quiescent current, because the
+       floating pair is fed by the signal devices M12 and M14.
+     - Medium
+     - Attempt 2 fed the pair from fixed currents; it still fell into the limit cycle. Not adopted.
+     - Recorded in the design failures.
+   * - P4
+     - In the same proposal a -20 pC packet at 1 nF rebounds +66 mV after a 12 mV dip.
+     - High
+     - Not adopted.
+     - kickback_rebound (pending, see J).
+   * - P5
+     - In the same proposal M15 falls to 0.01 uA on a 200 mV up-step into 10 nF, so the control
+       does not hold a minimum current.
+     - Medium
+     - Not adopted.
+     - Recorded in the design failures.
+   * - P6
+     - The folding resistors leave the sinks M3 and M4 4 mV over Vdsat at ff_hot.
+     - Low
+     - RF is 20 um long (not 60) in the adopted circuit. The sinks keep 22 mV over Vdsat at ff_hot,
+       because a longer RF takes room from the pair at fs_hot and a shorter one from the sinks at
+       ff_hot. Listed in the headroom record with its reason.
+     - ``make headroom``; static_error (0.0014 mV at ff_hot) and static_error_mismatch met.

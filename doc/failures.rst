@@ -1,10 +1,11 @@
 Design failures
 ===============
 
-Each note gives the failing case, its cause and the fix. "Scratch netlist" means the hand-written
-netlist used to size the amplifier before the xschem schematics existed, simulated directly in
-ngspice with the kit's models at the named corner. Every other figure comes from ``signoff sim`` or
-``signoff run`` on the schematic.
+Each note gives the failing case, its cause and the fix. "Scratch netlist" means a throwaway ngspice
+netlist of the stages, written outside the project with estimated wiring and simulated directly with
+the kit's models at the named corner; it was used to size the amplifier and to try variants quickly.
+Every other figure comes from ``signoff sim`` or ``signoff run``, on the schematic before the core
+was drawn and on the extracted core after.
 
 Local loop with the paper's ratios
 ----------------------------------
@@ -32,8 +33,11 @@ saturation in that corner, and static_error reads 0.018 mV.
 Load headroom at ff_hot
 -----------------------
 The PMOS loads and their cascodes had 0.43 V under o1 at ff_hot, less than their two Vdsat (scratch
-netlist). o1 was high because the output PMOS ran at a low overdrive. The output PMOS and M11 now run
-at a higher current density, and the load cascodes are short lvt devices with a low Vdsat.
+netlist). The first fix, a higher current density in the output PMOS and M11 with short lvt load
+cascodes, was written up here as done, but it was not: a later rerun found M10C at -59 mV of
+Vds - Vdsat at ff_hot and -117 mV at fs, 1.9 V, 85 C. M11 is now 3/1 and M16 12/1. Their higher
+overdrive lowers o1, and M10C keeps 300 mV or more over Vdsat at every corner and input level
+(``make headroom``).
 
 Junction areas moved the local loop
 -----------------------------------
@@ -59,20 +63,68 @@ while the reference ran. A second diode-connected device in series turned it off
 unstarted at ss_cold. The start-up gate now sits on pc, the lowest bias node while the reference
 runs, and the device draws 3.6 nA at ff_hot and under 3 pA at tt.
 
-Open: local loop at 1 nF and ss_cold
-------------------------------------
-The local loop has 30.0 degrees of margin at ss_cold and 1 nF, and 42.3 at tt (``signoff run``),
-against 45. At its 5.3 MHz crossover stage 2 lags about 38 degrees, mostly P2 (Rz against about
-50 fF on v2), and the current buffer about 20 degrees (Gma 0.65 mS against Cm). Attempt 1, recorded
-here: shorter R1 and R2 raised the 1 nF margin by 3 to 4 degrees, while smaller M13 and M14 and
-other splits of Rz and Cz made it worse. Lowering C1 and C2 trades it directly against the outer
-margin at 10 nF and ff_hot, which is a binding row.
+Local loop at 1 nF and ss_cold
+------------------------------
+The local loop had 30.0 degrees of margin at ss_cold and 1 nF, and 42.3 at tt (``signoff run`` of
+the first circuit), against the 45 of its row. At its 5.3 MHz crossover stage 2 lagged about
+38 degrees, mostly P2 (Rz against about 50 fF on v2), and the current buffer about 20 degrees.
 
-Open: kickback recovery at 1 nF and ss_cold
--------------------------------------------
-Recovery takes 4.82 us at ss_cold and 1 nF against 4.5 us (``signoff run``). The 20 mV dip drives
-about 2 uA through Cm, more than the 1.25 uA that the cascode branch carries there, so the current
-buffer cuts off and the output makes a second excursion of about 16 mV before a tail that decays with
-the 0.19 MHz ss_cold GBW. Attempt 1, recorded here: 1.5 times the cascode current gave 4.64 us and
-raised the offset sigma to 2.4 mV, and a deeper weak-inversion pair, meant to narrow the GBW spread
-between ss_cold and ff_hot, widened it to 1.76.
+- Attempt 1: shorter R1 and R2 raised the 1 nF margin by 3 to 4 degrees, while smaller M13 and M14
+  and other splits of Rz and Cz made it worse.
+- Attempt 2 (met): stage 2 at about three times its current (M12 13.5/2, M13 18/0.5, M14 12/0.5)
+  raises P1 = Gmb1/Cz, the folded branches at 2.3 times raise Gma, and C2 grows so that the loop's
+  unity-gain frequency at 1 nF falls from 6.6 to about 5 MHz. On the schematic the worst margin is
+  54 degrees. The drawn wiring took about 12 degrees more (40.0 at ss_cold on the first
+  extraction), so C2 went from 11 to 16 MIM units, which leaves 51.0 degrees worst on the extracted
+  core (fs_hot, 1 nF) and 60.6 degrees of outer margin at ff_hot and 10 nF.
+
+Offset after the current increase
+---------------------------------
+The higher folding currents raised the offset sigma to 3.39 mV at tt over 30 samples (``signoff sim``
+of offset), against 3 mV. The sinks and loads carry more gm for the same pair. The tail went up 1.5
+times to raise Gm1, and Cm and C1 grew with it so that GBW and the local loop's gain stayed where
+they were. The sigma is 2.42 mV at tt now.
+
+Class-AB output at 1 nF
+-----------------------
+Finding J asks for an output stage whose two devices both swing. Four class-AB stages were built and
+simulated (scratch netlists of the same stages with estimated wiring, four corners), and none was
+kept, because each one fell into a large-signal limit cycle at 1 nF that the first circuit does not
+have.
+
+- Attempt 1, a floating class-AB pair (Monticelli) between the PMOS gate o3p and o3, fed by M12 and
+  M14: the 10 mV step at 10 nF no longer overshoots, but after a full-range input step or a 2 us
+  supply ramp the output oscillates at 1 nF, 0.3 to 1 V peak to peak at 1 to 2.5 MHz. The output
+  slews 1 nF faster than the current buffer can carry Cm's current (I_M8/Cm is under 1 V/us), so
+  the buffer cuts off, the local loop opens, and o3 swings rail to rail. The review of this proposal
+  found the same case and two more: the local loop at ss_cold, 1 nF, 0.7 V had -10 degrees, and the
+  pair's current fell to zero whenever M14 pulled more than M12 supplied.
+- Attempt 2, the floating pair fed by fixed currents, with M14 pulling the PMOS gate node: the pair
+  now holds its current, but the limit cycle stays (0.37 V peak to peak at tt after the full step).
+- Attempt 3, attempt 2 with 1.1 to 1.7 kOhm of source degeneration on the class-AB PMOS to hold its
+  current under about 0.6 mA: 0.12 to 0.2 V peak to peak remains, and the outer margin at ss_cold
+  and 10 nF falls to 21 to 43 degrees because the degeneration takes the PMOS's small-signal gm.
+- Attempt 4, a quasi-floating-gate PMOS whose gate is coupled to o3 through a 1.2 pF MIM and biased
+  through 0.65 MOhm of res_high_po from a replica: overshoot of the 10 mV step at 10 nF falls to
+  5.8 % at tt and the 1 nF rebound to 16 %, but the buffer starts into a limit cycle at 1 nF with a
+  0.2 V input (0.21 V peak to peak at tt, 0.30 V at ff, 1.7 V, -40 C).
+
+The output stage is therefore still M16 from o1 and M15 from o3, and the kickback rebound row stays
+open. The full-range step at 1 nF and start-up at 1 nF at three input levels are now rows, so that a
+later class-AB stage is held to the case that these four failed.
+
+Kickback recovery at 1 nF and ss_cold
+-------------------------------------
+The packets at 1 nF and ss_cold are not back within 0.25 mV before the next one (0.86 mV left,
+``signoff run`` on the extracted core), against 4.5 us. The first circuit took 4.82 us there. The
+tail after the 25 to 30 mV dip decays with the 0.2 MHz ss_cold GBW.
+
+- Attempt 1: 1.5 times the cascode current gave 4.64 us and raised the offset sigma to 2.4 mV, and a
+  deeper weak-inversion pair, meant to narrow the GBW spread between ss_cold and ff_hot, widened it
+  to 1.76.
+- Attempt 2: the class-AB stages above. The floating pair with 2.3 times the current-buffer current
+  met it (4.09 us at ss_cold, scratch netlist) but was not kept for its limit cycle.
+- Attempt 3: the tail at 1.4 times with the floating pair gave 4.49 us at ss_cold, but the outer
+  margin fell to 47 degrees at ff_hot and 38 degrees at ss, 1.9 V, 85 C with low passives.
+- On the kept circuit, a wider M16 (18/1 in place of 12/1) left the ss_cold packets unrecovered
+  (0.35 mV left, scratch netlist).
