@@ -5,11 +5,10 @@ import argparse
 import collections
 import fnmatch
 import math
-import os
 import re
 import sys
 
-from measure import MeasureError, Parser
+from measure import MeasureError, Parser, record_path
 
 BOLTZMANN_OVER_CHARGE = 8.617333e-5
 FIELDS = ("vds", "vdsat", "vgs", "vth")
@@ -123,12 +122,7 @@ def build_parser():
 def main(argv=None):
     options = build_parser().parse_args(argv)
     try:
-        path = options.file
-        if path is None:
-            folder = os.environ.get("SIGNOFF_DIR")
-            if not folder:
-                raise MeasureError("no FILE given and SIGNOFF_DIR is not set")
-            path = os.path.join(folder, "headroom.txt")
+        path = record_path(options.file, "headroom.txt")
         if not math.isfinite(options.temp) or options.temp <= -273.15:
             raise MeasureError(f"--temp {options.temp:g} C is not a temperature")
         if options.log:

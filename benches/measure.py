@@ -404,6 +404,16 @@ def labelled(text):
     return label, spice_number(text)
 
 
+def record_path(path, name):
+    # Default to the run folder that signoff gives
+    if path is not None:
+        return path
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("no FILE given and SIGNOFF_DIR is not set")
+    return os.path.join(folder, name)
+
+
 def build_parser():
     parser = Parser(prog="measure.py", allow_abbrev=False,
                     description="Print buffer figures from an ngspice wrdata file.")
@@ -450,14 +460,9 @@ def build_parser():
 def main(argv=None):
     options = build_parser().parse_args(argv)
     try:
-        path = options.file
-        if path is None:
-            folder = os.environ.get("SIGNOFF_DIR")
-            if not folder:
-                raise MeasureError("no FILE given and SIGNOFF_DIR is not set")
-            # Read a prefixed loop from its own record (lfl_ reads lfl.dat) rather than from the outer loop's file
-            stem = getattr(options, "name", "").rstrip("_") or options.kind
-            path = os.path.join(folder, stem + ".dat")
+        # Read a prefixed loop from its own record (lfl_ reads lfl.dat) rather than from the outer loop's file
+        stem = getattr(options, "name", "").rstrip("_") or options.kind
+        path = record_path(options.file, stem + ".dat")
         figures, notes = options.function(read_table(path), options)
     except MeasureError as error:
         sys.stderr.write(f"measure.py {options.kind}: {error}\n")
