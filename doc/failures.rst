@@ -75,15 +75,21 @@ the first circuit), against the 45 of its row. At its 5.3 MHz crossover stage 2 
   raises P1 = Gmb1/Cz, the folded branches at 2.3 times raise Gma, and C2 grows so that the loop's
   unity-gain frequency at 1 nF falls from 6.6 to about 5 MHz. On the schematic the worst margin is
   54 degrees. The drawn wiring took about 12 degrees more (40.0 at ss_cold on the first
-  extraction), so C2 went from 11 to 16 MIM units, which leaves 51.0 degrees worst on the extracted
-  core (fs_hot, 1 nF) and 60.6 degrees of outer margin at ff_hot and 10 nF.
+  extraction), so C2 went from 11 to 16 MIM units. With the later tail and Cm change the extracted
+  core keeps 49.4 degrees worst (fs_hot, 1 nF) and 64.2 degrees of outer margin at ff_hot and
+  10 nF.
 
 Offset after the current increase
 ---------------------------------
 The higher folding currents raised the offset sigma to 3.39 mV at tt over 30 samples (``signoff sim``
 of offset), against 3 mV. The sinks and loads carry more gm for the same pair. The tail went up 1.5
 times to raise Gm1, and Cm and C1 grew with it so that GBW and the local loop's gain stayed where
-they were. The sigma is 2.42 mV at tt now.
+they were. The sigma came to 2.42 mV at tt, but a review with 200 samples found 2.71 mV at
+ss_cold, and 30 fixed-seed samples gave 3.27 mV there. The tail is now 1.8 times the first (7.2/4)
+and Cm and C1 1.5 times larger (37 and 15 units), which brings the sigma to 1.37 mV at tt and
+1.53 mV at ss_cold. The larger Cm slows the current buffer's recovery from a 1 nF packet, so the
+1 nF kickback residual at tt rose from just over the band (4.66 us) to 0.34 mV left at the next
+packet.
 
 Class-AB output at 1 nF
 -----------------------
@@ -115,9 +121,10 @@ later class-AB stage is held to the case that these four failed.
 
 Kickback recovery at 1 nF and ss_cold
 -------------------------------------
-The packets at 1 nF and ss_cold are not back within 0.25 mV before the next one (0.86 mV left,
-``signoff run`` on the extracted core), against 4.5 us. The first circuit took 4.82 us there. The
-tail after the 25 to 30 mV dip decays with the 0.2 MHz ss_cold GBW.
+At 1 nF the packets of one sign are not back within 0.25 mV before the next one at tt, ss_cold and
+fs_hot (1.15 mV left at ss_cold, ``signoff run`` on the extracted core), against 4.5 us. The first
+circuit took 4.82 us at ss_cold and 3.42 us at tt. The tail after the 19 to 28 mV dip decays with
+the 0.18 to 0.22 MHz GBW.
 
 - Attempt 1: 1.5 times the cascode current gave 4.64 us and raised the offset sigma to 2.4 mV, and a
   deeper weak-inversion pair, meant to narrow the GBW spread between ss_cold and ff_hot, widened it

@@ -2,7 +2,7 @@
 
 # MOSFET sizes: model, total width, length, fingers or unit cells
 array set mos {
-    mt    {pfet_01v8_lvt  4.8   4    1}
+    mt    {pfet_01v8_lvt  7.2   4    1}
     m1    {pfet_01v8_lvt  48    12   4}
     m2    {pfet_01v8_lvt  48    12   4}
     m9    {pfet_01v8_lvt  25    12   2}
@@ -30,14 +30,14 @@ array set res [list \
     r2   {res_high_po_0p35 0.35 150 10} \
     r3   {res_high_po_1p41 1.41 57  3} \
     r4   {res_high_po_1p41 1.41 57  3} \
-    rf1  {res_high_po_0p35 0.35 20  2} \
-    rf2  {res_high_po_0p35 0.35 20  2} \
+    rf1  {res_high_po_0p35 0.35 16  2} \
+    rf2  {res_high_po_0p35 0.35 16  2} \
     rz   [list res_high_po_0p35 0.35 [expr {$rz_segment * 23}] 23] \
 ]
 
 # MIM unit side and unit counts
 set cap_unit 12
-array set caps {cm 25 c1 10 c2 16 cz 4}
+array set caps {cm 37 c1 15 c2 16 cz 4}
 
 # Channel tracks, bottom to top: the lower serve the bottom row, the upper the top row
 # The zero network's nodes (vx, v2) sit on the rail edge of the channel, away from the signal tracks

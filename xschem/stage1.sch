@@ -16,7 +16,7 @@ C {ipin.sym} -300 -690 0 0 {name=p8 lab=nb}
 C {ipin.sym} -300 -660 0 0 {name=p9 lab=pb}
 C {ipin.sym} -300 -630 0 0 {name=p10 lab=pc}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -860 0 0 {name=MT
-W=4.8
+W=7.2
 L=4
 nf=1
 mult=1
@@ -29,7 +29,7 @@ N 80 -860 40 -860 {lab=pb}
 C {lab_pin.sym} 40 -860 0 0 {name=l2 lab=pb}
 N 120 -860 160 -860 {lab=vdd}
 C {lab_pin.sym} 160 -860 0 1 {name=l3 lab=vdd}
-T {Tail: lvt, 1.2x the bias reference, 1.35 uA at tt} 200 -890 0 0 0.25 0.25 {}
+T {Tail: lvt, 1.8x the bias reference, 2 uA at tt} 200 -890 0 0 0.25 0.25 {}
 T {Long L for output resistance} 200 -865 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -640 0 0 {name=M1
 W=48
@@ -289,7 +289,7 @@ T {room at a 0.2 V input (fs, 85 C); short RF}
 T {leaves the sinks room at ff_hot} 360 -45 0 0 0.25 0.25 {} 360 -70 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 300 20 0 0 {name=RF1
 W=0.35
-L=20
+L=16
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -298,7 +298,7 @@ C {lab_pin.sym} 300 50 0 0 {name=l58 lab=f1}
 C {lab_pin.sym} 280 20 0 0 {name=l59 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 440 20 0 0 {name=RF2
 W=0.35
-L=20
+L=16
 model=res_high_po
 spiceprefix=X
 mult=1}

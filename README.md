@@ -32,28 +32,28 @@ Every figure is the worst over the corners tt, ss_cold, ff_hot and fs_hot, from
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Phase margin, 1 to 10 nF, 0.2 to 0.7 V | at least 45 deg | 60.6 deg | ff_hot, 10 nF, 0.2 V |
-| Unity-gain bandwidth, 10 nF | at least 80 kHz | 197 kHz | ss_cold, 0.7 V |
-| 1 % settling of 200 mV into 10 nF | at most 25 us | 18.0 us | ss_cold |
-| Static error from the best-fit line, 1.7 V | at most 0.5 mV | 0.015 mV | fs_hot |
-| Offset sigma, 30 samples | at most 3 mV | 2.42 mV | tt |
-| Quiescent power | at most 1.05 mW | 0.300 mW | tt |
-| Kickback recovery, 10 nF (function_tt) | at most 4.5 us | 2.49 us | tt |
-| Kickback recovery, 10 nF (function) | at most 4.5 us | 2.93 us | ss_cold |
-| Ringing 20 to 25 us after a 10 mV step | at most 0.1 mV | under 1e-6 mV | all |
-| Ready after a 2 us or 1 ms supply ramp | at most 50 us | 25.0 us | ss_cold, 2 us |
+| Phase margin, 1 to 10 nF, 0.2 to 0.7 V | at least 45 deg | 64.2 deg | ff_hot, 10 nF, 0.2 V |
+| Unity-gain bandwidth, 10 nF | at least 80 kHz | 181 kHz | ss_cold, 0.7 V |
+| 1 % settling of 200 mV into 10 nF | at most 25 us | 19.1 us | ss_cold |
+| Static error from the best-fit line, 1.7 V | at most 0.5 mV | 0.017 mV | fs_hot |
+| Offset sigma, 30 samples | at most 3 mV | 1.37 mV | tt |
+| Quiescent power | at most 1.05 mW | 0.283 mW | tt |
+| Kickback recovery, 10 nF (function_tt) | at most 4.5 us | 2.61 us | tt |
+| Kickback recovery, 10 nF (function) | at most 4.5 us | 3.06 us | ss_cold |
+| Ringing 20 to 25 us after a 10 mV step | at most 0.1 mV | under 1e-5 mV | all |
+| Ready after a 2 us or 1 ms supply ramp | at most 50 us | 26.4 us | ss_cold, 2 us |
 | Model agreement | at most 15 % | not built | |
-| Local loop margin, 1 to 10 nF, 0.2 to 0.7 V (project row) | at least 45 deg | 51.0 deg | fs_hot, 1 nF |
-| PSRR at 1 kHz (project row) | at least 60 dB | 67.9 dB | fs_hot |
-| Full-range step at 1 nF, 1 % settling (project row) | at most 25 us | 10.9 us | ss_cold |
-| Ready after a supply ramp at 1 nF (project row) | at most 50 us | 13.5 us | ss_cold |
-| Static error, 30 samples at fs_hot (project row) | at most 0.5 mV | 0.149 mV | fs_hot |
-| Offset sigma at 0.2 and 0.7 V (project row) | at most 3 mV | 2.43 mV | tt, 0.7 V |
-| Phase margin, 30 samples (project row) | at least 45 deg | 59.5 deg | ff_hot, 10 nF |
-| Kickback recovery, 1 and 3.3 nF (project row) | at most 4.5 us | not recovered, missed | ss_cold, 1 nF |
-| Kickback rebound, 1 to 10 nF (project row) | at most 25 % | 88.2 %, missed | ff_hot, 1 nF |
-| Output noise at 10 kHz (stretch) | at most 200 nV/rtHz | 207 nV/rtHz, missed | fs_hot |
-| Slew rate into 10 nF (stretch) | at least 0.15 V/us | 0.036 V/us, missed | ss_cold |
+| Local loop margin, 1 to 10 nF, 0.2 to 0.7 V (project row) | at least 45 deg | 49.4 deg | fs_hot, 1 nF |
+| PSRR at 1 kHz (project row) | at least 60 dB | 68.3 dB | ss_cold, fs_hot |
+| Full-range step at 1 nF, 1 % settling (project row) | at most 25 us | 11.9 us | ss_cold |
+| Ready after a supply ramp at 1 nF (project row) | at most 50 us | 15.3 us | ss_cold |
+| Static error, 30 samples at fs_hot (project row) | at most 0.5 mV | 0.131 mV | fs_hot |
+| Offset sigma at 0.2 and 0.7 V (project row) | at most 3 mV | 1.53 mV | ss_cold, 0.7 V |
+| Phase margin, 30 samples (project row) | at least 45 deg | 62.2 deg | ff_hot, 10 nF |
+| Kickback recovery, 1 and 3.3 nF (project row) | at most 4.5 us | not recovered, missed | tt, ss_cold, fs_hot at 1 nF |
+| Kickback rebound, 1 to 10 nF (project row) | at most 25 % | 90.5 %, missed | ff_hot, 1 nF |
+| Output noise at 10 kHz (stretch) | at most 200 nV/rtHz | 159 nV/rtHz | fs_hot |
+| Slew rate into 10 nF (stretch) | at least 0.15 V/us | 0.037 V/us, missed | ss_cold |
 
 `signoff run signoff/core.toml` checks the drawn core: DRC and LVS pass, and its local-loop row
 waits for the bias to be drawn. What is not met or not built yet stands in `signoff/pending`, with
