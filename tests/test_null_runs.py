@@ -69,9 +69,13 @@ def test_ring_without_step(tmp_path):
 
 @pytest.mark.parametrize("bench", ["kickback", "ring"])
 def test_stimulus_is_seen(tmp_path, bench):
-    # Check that the same decks respond with the stimulus on, so the null runs are not vacuous
-    simulate(bench, tmp_path, "q=1", "cload=1n")
-    record = sorted((tmp_path / "spec" / bench).glob(f"*/{bench}.dat"))[0]
+    # Check that the same decks respond with the stimulus on, so the null runs are not vacuous.
+    # signoff exits 1 here when a row with this stimulus is missed, such as the pending rebound row,
+    # so the record is read and measured directly. 3.3 nF gives a large dip whose packets all recover.
+    run(bench, tmp_path, "q=1", "cload=3.3n")
+    records = sorted((tmp_path / "spec" / bench).glob(f"*/{bench}.dat"))
+    assert records, f"signoff wrote no {bench} record"
+    record = records[0]
     figures = measured(record, bench)
     print(record.parent.name, figures, flush=True)
     if bench == "kickback":
