@@ -575,6 +575,13 @@ foreach net $ports {
     incr order
 }
 
+# Label the inner nets that the model bench probes. A patched copy that fails LVS keeps only labelled names.
+foreach net {o1 cm} {
+    set key [expr {[info exists track(upper,$net)] ? "upper,$net" : "lower,$net"}]
+    box values [u $track_left($key)] [u $track($key)] [u $track_left($key)] [u $track($key)]
+    label $net c metal2
+}
+
 puts "core: writing build/layout/core.gds"
 select top cell
 file mkdir build/layout
