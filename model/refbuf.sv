@@ -2,36 +2,38 @@
 `timescale 1ns / 1ps
 
 module refbuf_model #(
+    // Defaults are the typical corner's fit; model/params holds one set a corner
+
     // Outer loop: dominant pole, GBW = gm1 / Cm
-    parameter real gbw_hz = 175e3,
+    parameter real gbw_hz = 176e3,
 
     // Local loop at the fitted load: unity-gain frequency, K = P1 / ugb, and the active zero's doublet
     parameter real cl_fit = 10e-9,
-    parameter real lfl_ugb_hz = 485e3,
-    parameter real lfl_k = 17.0,
-    parameter real doublet_pole_hz = 100e3,
-    parameter real doublet_zero_hz = 320e3,
+    parameter real lfl_ugb_hz = 500e3,
+    parameter real lfl_k = 16.5,
+    parameter real doublet_pole_hz = 99.6e3,
+    parameter real doublet_zero_hz = 318e3,
 
     // Input path outside the local loop: a lead and a double pole
     parameter real input_zero_hz = 200e3,
-    parameter real input_pole_hz = 250e3,
+    parameter real input_pole_hz = 252e3,
     parameter real input_lag_hz = 2.8e6,
 
     // Cm over the capacitance of the first stage's output node
-    parameter real cm_ratio = 2.45,
+    parameter real cm_ratio = 2.42,
 
     // Class-A output in square law: source from the first stage's output, sink from the second stage
-    parameter real iq = 95e-6,
-    parameter real v_source = 0.47,
-    parameter real i_sink_max = 3.9e-3,
+    parameter real iq = 99.5e-6,
+    parameter real v_source = 0.491,
+    parameter real i_sink_max = 3.93e-3,
 
     // First-stage output swing and slew, as drive (volts below its quiescent level)
-    parameter real drive_max = 0.65,
-    parameter real drive_min = -0.24,
-    parameter real drive_collapse = 0.40,
-    parameter real slew_up = 0.35e6,
-    parameter real slew_down = 1.1e6,
-    parameter real slew_collapsed = 0.08e6,
+    parameter real drive_max = 0.652,
+    parameter real drive_min = -0.239,
+    parameter real drive_collapse = 0.396,
+    parameter real slew_up = 344e3,
+    parameter real slew_down = 749e3,
+    parameter real slew_collapsed = 73.8e3,
 
     // Load
     parameter real cload = 10e-9,
