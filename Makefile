@@ -50,6 +50,25 @@ model-params: netlists layout
 	  echo "model/params/$$corner.svh"; \
 	done
 
+# Run the model for 2,000 packets at every corner and compare its first packets with the transistors' at typical
+kickback-record: netlists layout
+	signoff sim $(CONFIG) kickback --corner tt --out build/record/transistors; status=$$?; \
+	  test $$status -le 1 || exit $$status; \
+	  test $$status -eq 0 || echo "signoff sim exited with 1, as it does for a missed row; model/record.py checks the 10 nF record itself"
+	$(PYTHON) model/record.py --params model/params --packets 2000 --folder build/record \
+	  --transistors build/record/transistors --summary doc/kickback_record.rst
+
+# Draw the datasheet's plots from runs at typical on the extracted core.
+# The 10 nF kickback run misses the pending rebound row, so signoff sim exits 1 there. Only a row left
+# without a figure stops the plots.
+plots: netlists layout layout-png
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	signoff sim $(CONFIG) loop --corner tt --samples 0 --at cload=1n,10n --at vref=0.45 --out build/plots/loop
+	signoff sim $(CONFIG) kickback --corner tt --at cload=10n --out build/plots/kickback || \
+	  { test -s build/plots/kickback/spec/table.md && ! grep -q 'not measured' build/plots/kickback/spec/table.md; }
+	signoff sim $(CONFIG) model --corner tt --out build/plots/model
+	$(PYTHON) doc/plots.py --loop build/plots/loop --kickback build/plots/kickback --model build/plots/model --out doc
+
 # Draw the core from an empty cell. Magic gets no console input, so a script error ends the run
 # instead of waiting at its prompt, and the GDS must be new.
 layout: build/layout/core.gds

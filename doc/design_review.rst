@@ -54,8 +54,9 @@ simulated directly with the kit's models.
      - Medium
      - The main-function rows use recover_us; the bench also prints dip_mv, err_mv and
        rebound_pct.
-     - function_tt and function met (3.06 us worst, ss_cold). The model comparison waits for the
-       model.
+     - function_tt and function met (3.06 us worst, ss_cold). The model bench prints the model's
+       dip, recovery and rebound at every corner, and ``make kickback-record`` compares the model with
+       the transistors packet by packet at tt (datasheet, Model).
    * - F
      - Rz at half length moves the margin by only about 13 degrees.
      - Low
@@ -190,8 +191,9 @@ simulated directly with the kit's models.
        step o1 falls below cm, the current buffer stops and 1 % settling doubles.
      - Medium
      - Not fixed; it is finding J. The settling row holds (19.1 us at ss_cold against 25 us).
-     - settling, and slew_rate (stretch, 0.037 V/us, printed). The model must take separate rise
-       and fall slew limits.
+     - settling, and slew_rate (stretch, 0.037 V/us, printed). The model has separate rise and fall
+       slew limits, source and sink currents, and the slower slew past the collapse level;
+       model_agreement is met at every corner.
    * - Q3
      - Offset sigma over 200 samples reaches 2.71 mV at ss_cold, because the folded current grew
        2.6 times and the tail only 1.4 times.

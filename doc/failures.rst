@@ -135,3 +135,32 @@ the 0.18 to 0.22 MHz GBW.
   margin fell to 47 degrees at ff_hot and 38 degrees at ss, 1.9 V, 85 C with low passives.
 - On the kept circuit, a wider M16 (18/1 in place of 12/1) left the ss_cold packets unrecovered
   (0.35 mV left, scratch netlist).
+
+Model with the paper's second-order local loop
+----------------------------------------------
+The first model followed the paper's equation (9) alone: GBW, a local loop of one integrator and one
+pole P1 set by the fitted unity-gain frequency and K = tan(PM), a first-stage slew and a clamped
+output current. It settled the 200 mV step 14 % early at tt (11.0 us against 13.4 us on the
+extracted core, a Python prototype of the equations outside the project). Two things were missing.
+The local loop of this core holds a pole-zero doublet near 100 and 320 kHz from the active zero, so
+its margin at 10 nF comes from the doublet more than from P1, and the doublet's slow state stretches
+the recovery after a slew. On a rising step o1 falls below cm, the current buffer goes into triode,
+and Cm then loads o1 directly, so the node slews about five times slower there. The model now holds
+the doublet (its slow state kept within the second stage's range), a separate slew rate past the
+collapse level, the class-A output in square law, and the input path outside the local loop. It
+agrees within 0.8 to 4.7 % at the four corners (``signoff sim signoff/refbuf.toml model``).
+
+Local-loop fit with a free doublet
+----------------------------------
+With the doublet free, the fit of a plain second-order local loop (K = 2) returned K = 3.7: the
+doublet's zero cancelled P1 and its pole took P1's place, so K could be anything. The synthetic test
+of the fit found it. The doublet's pole is now held below the loop's crossing and P1 above it.
+
+Plain-Miller fault not caught
+-----------------------------
+The first run of fault_plain_miller was no catch. The patched copy fails LVS, so its extraction had
+no schematic names, and the model bench could not probe o1 and cm. The core now labels both nets.
+The second run simulated, but the model's packets under the fault were not back within 0.25 mV
+before the next one, so model_recover_us had no value, which is an error and not a catch. The last
+packet of the model's train now gets 50 us, so a slow recovery is timed. The fault now fails
+model_recover at every corner (5.2 to 7.0 us against 4.5 us).

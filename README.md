@@ -6,7 +6,8 @@ unity-gain follower, with current-buffer Miller compensation and an active left-
 Four blocks make it up: a constant-gm bias with start-up, a PMOS-input folded-cascode first stage
 with an embedded current buffer, a push-pull second stage that holds the active zero, and a
 push-pull output stage with a feedforward PMOS. The output stage is not class AB yet (see the
-pending list).
+pending list). A real-number SystemVerilog model, fitted at every corner, stands in for it in
+chip-level simulations.
 
 ```
                     ┌──────────────┐  o1  ┌──────────────┐  o3  ┌──────────────┐
@@ -27,8 +28,9 @@ pending list).
 ## Results
 
 Every figure is the worst over the corners tt, ss_cold, ff_hot and fs_hot, from
-`signoff run signoff/refbuf.toml` on the extracted core, with the bias simulated from its schematic
-(the bias is not drawn yet). No figure comes from a model yet.
+`signoff run signoff/refbuf.toml`. Transistor figures come from the extracted core, with the bias
+simulated from its schematic (the bias is not drawn yet). The two model rows come from the
+real-number model, fitted on the extracted core at each corner by the `model` bench.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -42,7 +44,8 @@ Every figure is the worst over the corners tt, ss_cold, ff_hot and fs_hot, from
 | Kickback recovery, 10 nF (function) | at most 4.5 us | 3.06 us | ss_cold |
 | Ringing 20 to 25 us after a 10 mV step | at most 0.1 mV | under 1e-5 mV | all |
 | Ready after a 2 us or 1 ms supply ramp | at most 50 us | 26.4 us | ss_cold, 2 us |
-| Model agreement | at most 15 % | not built | |
+| Model's 1 % settling time against the transistors' (model) | at most 15 % | 4.7 % | fs_hot |
+| Model's kickback recovery, 10 nF (model, project row) | at most 4.5 us | 1.68 us | ss_cold |
 | Local loop margin, 1 to 10 nF, 0.2 to 0.7 V (project row) | at least 45 deg | 49.4 deg | fs_hot, 1 nF |
 | PSRR at 1 kHz (project row) | at least 60 dB | 68.3 dB | ss_cold, fs_hot |
 | Full-range step at 1 nF, 1 % settling (project row) | at most 25 us | 11.9 us | ss_cold |
@@ -57,8 +60,15 @@ Every figure is the worst over the corners tt, ss_cold, ff_hot and fs_hot, from
 
 `signoff run signoff/core.toml` checks the drawn core: DRC and LVS pass, and its local-loop row
 waits for the bias to be drawn. What is not met or not built yet stands in `signoff/pending`, with
-its reason. The datasheet gives every corner, the current split, the headroom and mismatch records,
-the crossings and the layout.
+its reason. The datasheet (doc/datasheet.rst) gives every corner, the current split, the headroom
+and mismatch records, the crossings, the layout and the model, with its plots.
+
+## Model
+
+model/refbuf.sv is a real-number SystemVerilog model of the follower for chip-level simulations in
+Icarus Verilog, with one fitted parameter set a corner in model/params. It is a simulation model
+only: it is not synthesisable and never runs in a logic flow, so no OpenROAD flow applies to this
+IP. The datasheet's Model section gives its equations, its fit and how to instantiate it.
 
 ## Commands
 
@@ -67,14 +77,19 @@ make            # write the netlists from the xschem sources and run the kickbac
 make layout     # draw the core with Magic into build/layout/core.gds
 make layout-png # redraw doc/core_layout.png from the GDS
 make headroom   # Vds - Vdsat of every MOSFET at every corner, reference at 0.2 and 0.7 V, in build/headroom/summary.txt
+make model-params    # fit the model at every corner on the extracted core into model/params
+make kickback-record # run the model for 2,000 packets at every corner, summary in doc/kickback_record.rst
+make plots      # draw the datasheet's plots at tt (installs matplotlib)
 make test       # what CI runs: the whole signoff run, the pending list and the project's tests
 ```
 
 ## Tools
 
 The project needs `signoff` (the sign-off command on this machine), ngspice, xschem with the SKY130
-PDK under `PDK_ROOT`, Magic, Netgen and KLayout, GNU make, and python3 with pytest. `.ci/run`
-installs pytest and make and checks for the rest. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. Today it ends
+PDK under `PDK_ROOT`, Magic, Netgen, KLayout, Icarus Verilog (iverilog and vvp), GNU make, and
+python3 with pytest and numpy; `make plots` also installs matplotlib. `.ci/run` installs make and
+Icarus from Debian's packages where they are missing, and pytest and numpy from PyPI, and checks for
+the rest. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. Today it ends
 SIGNOFF OPEN, because every row that fails stands in `signoff/pending`.
 
 ## Layout of the repository
@@ -83,8 +98,9 @@ SIGNOFF OPEN, because every row that fails stands in `signoff/pending`.
 |---|---|
 | xschem/ | bias, stage1, stage2 and stage3 schematics and symbols, xschemrc |
 | spice/ | core.spice and refbuf.spice, the levels above the leaf cells |
-| benches/ | one ngspice deck a bench, measure.py, which reads their waveforms, and headroom.py, which reads the operating point |
+| benches/ | one ngspice deck a bench, measure.py, which reads their waveforms, headroom.py, which reads the operating point, and model.py with the decks in benches/model/, the model bench |
+| model/ | refbuf.sv (the model), tb_refbuf.sv (its testbench), fit.py (the parameter fit), record.py (the long kickback record), params/ (one fitted set a corner, written by `make model-params`) |
 | layout/ | core.tcl, the Magic script that draws the core, and core_png.py, which draws its picture |
 | signoff/ | refbuf.toml, the locked limits, core.toml (the drawn core), pending |
-| doc/ | datasheet, design review, design failures, core_layout.png (made by `make layout-png`) |
-| tests/ | measurement tests, the null runs, and faults/ (deliberate test bugs as patches) |
+| doc/ | datasheet, design review, design failures, kickback_record.rst (written by `make kickback-record`), the plots (made by `make plots`, doc/plots.py) and core_layout.png (made by `make layout-png`) |
+| tests/ | measurement, fit, model and record tests, the null runs, and faults/ (deliberate test bugs as patches) |
