@@ -318,15 +318,8 @@ def psrr(table, options):
     return figures, notes
 
 
-def loop(table, options):
-    frequencies = scale(table, "frequency")
-    real = column(table, "re")
-    imaginary = column(table, "im")
-    if frequencies[0] <= 0:
-        raise MeasureError("frequencies must be positive")
-    logs = [math.log10(f) for f in frequencies]
-
-    # Gain in dB and unwrapped phase
+def bode(real, imaginary):
+    # Gain in dB and unwrapped phase in degrees
     gains, phases = [], []
     for re, im in zip(real, imaginary):
         if re == 0 and im == 0:
@@ -337,6 +330,17 @@ def loop(table, options):
             step = phase - phases[-1]
             phase = phases[-1] + step - 360 * round(step / 360)
         phases.append(phase)
+    return gains, phases
+
+
+def loop(table, options):
+    frequencies = scale(table, "frequency")
+    real = column(table, "re")
+    imaginary = column(table, "im")
+    if frequencies[0] <= 0:
+        raise MeasureError("frequencies must be positive")
+    logs = [math.log10(f) for f in frequencies]
+    gains, phases = bode(real, imaginary)
 
     # Margin at every 0 dB crossing
     falling, margins = [], []
@@ -468,13 +472,17 @@ def main(argv=None):
         sys.stderr.write(f"measure.py {options.kind}: {error}\n")
         return 1
 
+    return report(figures, notes, f"measure.py {options.kind}")
+
+
+def report(figures, notes, source):
     # Write the notes last, since a caller that merges the streams quotes the last line
     for name, value in figures.items():
         if value is not None:
             print(f"{name} = {value:.6g}")
     sys.stdout.flush()
     for note in notes:
-        sys.stderr.write(f"measure.py {options.kind}: {note}\n")
+        sys.stderr.write(f"{source}: {note}\n")
     return 1 if None in figures.values() else 0
 
 

@@ -137,13 +137,7 @@ def main():
         "model_rebound_pct": kickback["rebound_pct"],
     }
     figures.update(parameters)
-    for name, value in figures.items():
-        if value is not None:
-            print(f"{name} = {value:.6g}")
-    sys.stdout.flush()
-    for note in notes:
-        sys.stderr.write(f"model.py: {note}\n")
-    return 1 if None in figures.values() else 0
+    return measure.report(figures, notes, "model.py")
 
 
 if __name__ == "__main__":

@@ -94,14 +94,7 @@ def loop_gain(options):
 
         # Unwrap the phase as measure.loop does
         frequencies = table["frequency"]
-        gains, phases = [], []
-        for real, imaginary in zip(table["re"], table["im"]):
-            gains.append(20 * math.log10(math.hypot(real, imaginary)))
-            angle = math.degrees(math.atan2(imaginary, real))
-            if phases:
-                turn = angle - phases[-1]
-                angle = phases[-1] + turn - 360 * round(turn / 360)
-            phases.append(angle)
+        gains, phases = measure.bode(table["re"], table["im"])
 
         legend = f"{label}: $f_u$ = {frequency_text(ugb)}, PM = {margin:.1f}°"
         magnitude.semilogx(frequencies, gains, color=color, linestyle=style, linewidth=1.6, label=legend)
