@@ -63,6 +63,18 @@ waits for the bias to be drawn. What is not met or not built yet stands in `sign
 its reason. The datasheet (doc/datasheet.rst) gives every corner, the current split, the headroom
 and mismatch records, the crossings, the layout and the model, with its plots.
 
+## Planted faults
+
+Each fault is a patch in tests/faults that `signoff run` applies to a copy of the project and that
+must fail the named check there.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| fault_c1_to_vss | C1's bottom plate on vss | psrr (49.9 dB at ss_cold) |
+| fault_rz_tenth | Rz drawn at a tenth of its length | phase_margin (-12.8 deg at ff_hot) |
+| fault_plain_miller | Cm's top plate on o1 (plain Miller) | model_recover, a model figure (7.04 us at ss_cold) |
+| fault_mirror_reversed | the 2:3 mirror of stage 2 wired 3:2 | LVS in signoff/core.toml; no simulated row fails (see the pending list) |
+
 ## Model
 
 model/refbuf.sv is a real-number SystemVerilog model of the follower for chip-level simulations in
