@@ -229,16 +229,22 @@ def edges(times, options, lead):
     return [(options.t1, options.t2), (options.t2, tend)]
 
 
+def edge_settling(times, vout, start, stop, tolerance):
+    # Final level and time to the last entry into its band (inf if still outside at the end)
+    final = mean(times, vout, stop - 1e-6, stop)
+    back = last_return(window(times, vout, start, stop), final, tolerance)
+    return final, 0.0 if back is None else back - start
+
+
 def settle(table, options):
     times = scale(table, "time")
     vout = column(table, "v(vout)")
     durations, open_edges = [], []
     for start, stop in edges(times, options, 0.0):
-        final = mean(times, vout, stop - 1e-6, stop)
-        back = last_return(window(times, vout, start, stop), final, options.tol)
-        if back == math.inf:
+        _, duration = edge_settling(times, vout, start, stop, options.tol)
+        if duration == math.inf:
             open_edges.append(f"{start:g} s")
-        durations.append(0.0 if back is None else back - start)
+        durations.append(duration)
     if open_edges:
         return {"ts_us": None}, [f"edge at {' and '.join(open_edges)} still outside the tolerance at its end"]
     return {"ts_us": max(durations) * 1e6}, []

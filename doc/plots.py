@@ -125,13 +125,11 @@ def loop_gain(options):
 
 # 200 mV step
 
-# measure.settle gives only the slower edge, so each edge is timed here with its helpers to place the ticks.
 def edge_settling(times, vout, start, stop, tolerance):
-    final = measure.mean(times, vout, stop - 1e-6, stop)
-    back = measure.last_return(measure.window(times, vout, start, stop), final, tolerance)
-    if back == math.inf:
+    final, duration = measure.edge_settling(times, vout, start, stop, tolerance)
+    if duration == math.inf:
         raise PlotError(f"the edge at {start * 1e6:g} us is still outside {tolerance * 1e3:g} mV at its end")
-    return final, 0.0 if back is None else back - start
+    return final, duration
 
 
 def step(options):
@@ -147,12 +145,9 @@ def step(options):
             measure.cover(times, rise, end)
             high, rise_time = edge_settling(times, vout, rise, fall, tolerance)
             low, fall_time = edge_settling(times, vout, fall, times[-1], tolerance)
-            figures, notes = measure.settle(table, argparse.Namespace(t1=rise, t2=fall, tend=None, tol=tolerance))
         except measure.MeasureError as error:
             raise PlotError(f"{folder}/{name}: {error}") from None
-        settling = figures["ts_us"]
-        if settling is None:
-            raise PlotError(f"{folder}/{name}: {'; '.join(notes)}")
+        settling = max(rise_time, fall_time) * 1e6
         say(f"step, {label.lower()}: 1 % settling {rise_time * 1e6:.2f} us rising, {fall_time * 1e6:.2f} us falling")
 
         # Measure each edge from its own final level

@@ -34,8 +34,8 @@ TRANSISTOR_CORNER = "tt"
 TRANSISTOR_CLOAD = "10n"
 TRANSISTOR_PACKETS = 10
 MOST_JOBS = 4
-SECONDS = 1e-9
-VOLTS = 1e-8
+RECOVERY_RESOLUTION = 1e-9
+LEVEL_RESOLUTION = 1e-8
 
 Packet = collections.namedtuple("Packet", "index start recovery dip residual level")
 
@@ -93,7 +93,7 @@ def drift(packets, group=GROUP):
     if len(packets) < 2 * group:
         raise MeasureError(f"{len(packets)} packets, at least {2 * group} are needed to compare "
                            f"the first {group} held levels with the last {group}")
-    farthest = worst(packets, lambda packet: abs(packet.level), VOLTS)
+    farthest = worst(packets, lambda packet: abs(packet.level), LEVEL_RESOLUTION)
     first = sum(packet.level for packet in packets[:group]) / group
     last = sum(packet.level for packet in packets[-group:]) / group
     return farthest, last - first
@@ -102,10 +102,10 @@ def drift(packets, group=GROUP):
 def summarize(packets, group=GROUP):
     farthest, shift = drift(packets, group)
     return {
-        "recovery": worst(packets, lambda packet: packet.recovery, SECONDS),
+        "recovery": worst(packets, lambda packet: packet.recovery, RECOVERY_RESOLUTION),
         "open": [packet.index for packet in packets if packet.recovery == math.inf],
-        "dip": worst(packets, lambda packet: packet.dip, VOLTS),
-        "residual": worst(packets, lambda packet: abs(packet.residual), VOLTS),
+        "dip": worst(packets, lambda packet: packet.dip, LEVEL_RESOLUTION),
+        "residual": worst(packets, lambda packet: abs(packet.residual), LEVEL_RESOLUTION),
         "level": farthest,
         "drift": shift,
     }
@@ -321,20 +321,21 @@ def comparison_section(transistors, model):
 
     label = "extraction" if extracted else "schematic"
     rows = []
-    for ours, theirs in zip(transistors["packets"], model["packets"]):
-        rows.append([ours.index, microseconds(ours.recovery), microseconds(theirs.recovery),
-                     f"{ours.dip * 1e3:.3f}", f"{theirs.dip * 1e3:.3f}",
-                     signed(ours.residual, 1e3, 3), signed(theirs.residual, 1e3, 3)])
+    for measured, modelled in zip(transistors["packets"], model["packets"]):
+        rows.append([measured.index, microseconds(measured.recovery), microseconds(modelled.recovery),
+                     f"{measured.dip * 1e3:.3f}", f"{modelled.dip * 1e3:.3f}",
+                     signed(measured.residual, 1e3, 3), signed(modelled.residual, 1e3, 3)])
     header = ["Packet", f"Recovery, transistors ({label}) (us)", "Recovery, model (us)",
               f"Dip, transistors ({label}) (mV)", "Dip, model (mV)",
               f"Residual, transistors ({label}) (mV)", "Residual, model (mV)"]
     lines += list_table(header, rows) + [""]
 
     # Sum up the span in words
-    ours = worst(transistors["packets"], lambda packet: packet.recovery, SECONDS)
-    theirs = worst(span, lambda packet: packet.recovery, SECONDS)
-    text = (f"Over these packets the worst recovery is {microseconds(ours.recovery)} us at packet {ours.index} "
-            f"on the transistors ({label}) and {microseconds(theirs.recovery)} us at packet {theirs.index} in the model.")
+    measured = worst(transistors["packets"], lambda packet: packet.recovery, RECOVERY_RESOLUTION)
+    modelled = worst(span, lambda packet: packet.recovery, RECOVERY_RESOLUTION)
+    text = (f"Over these packets the worst recovery is {microseconds(measured.recovery)} us at packet "
+            f"{measured.index} on the transistors ({label}) and {microseconds(modelled.recovery)} us at packet "
+            f"{modelled.index} in the model.")
     late = [packet.index for packet in transistors["packets"] if packet.recovery == math.inf]
     if late:
         text += (f" On the transistors, packet {', '.join(map(str, late))} "
@@ -435,7 +436,7 @@ def main(argv=None):
         transistors = {"reference": reference, "packets": packets, "cells": netlist_source(run)}
         write_packets(os.path.join(options.transistors, "packets.csv"), packets)
         say(f"transistors: measured {run}, worst recovery "
-            f"{microseconds(worst(packets, lambda packet: packet.recovery, SECONDS).recovery)} us")
+            f"{microseconds(worst(packets, lambda packet: packet.recovery, RECOVERY_RESOLUTION).recovery)} us")
     except MeasureError as error:
         say(f"transistors: {error}")
         transistors = error

@@ -160,7 +160,7 @@ def test_open_packet_outranks_every_recovery():
 
 def test_equal_values_name_the_earliest_packet():
     packets = [packet(0, recovery=1.5 * US), packet(1, recovery=1.5 * US + 1e-16), packet(2, recovery=1.0 * US)]
-    assert record.worst(packets, lambda found: found.recovery, record.SECONDS).index == 0
+    assert record.worst(packets, lambda found: found.recovery, record.RECOVERY_RESOLUTION).index == 0
 
 
 # Missing or garbled records
