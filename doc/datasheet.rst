@@ -564,7 +564,9 @@ Agreement
 ~~~~~~~~~
 
 The same bench runs the 200 mV step of the settling row (0.35 to 0.55 V and back, 10 nF) on the
-transistors and on the model, and compares the 1 % settling times, the slower edge of each.
+transistors and on the model, and compares the 1 % settling times, the slower edge of each. The
+figures below come from ``signoff run signoff/refbuf.toml`` (model bench): the transistors from the
+extracted core, the model from its fit at the same corner.
 
 .. list-table::
    :header-rows: 1

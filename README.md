@@ -66,7 +66,9 @@ and mismatch records, the crossings, the layout and the model, with its plots.
 ## Planted faults
 
 Each fault is a patch in tests/faults that `signoff run` applies to a copy of the project and that
-must fail the named check there.
+must fail the named check there. The figures are those of the faults check of
+`signoff run signoff/refbuf.toml`, on the patched copy's extracted core, or from the model fitted on
+it.
 
 | Fault | Slip | Caught by |
 |---|---|---|
