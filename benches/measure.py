@@ -253,17 +253,22 @@ def settle(table, options):
 def slew(table, options):
     times = scale(table, "time")
     vout = column(table, "v(vout)")
-    rates = []
+    rates, overshoots = [], {}
     for start, stop in edges(times, options, 1e-6):
         before = mean(times, vout, start - 1e-6, start)
         final = mean(times, vout, stop - 1e-6, stop)
         swing = final - before
         if abs(swing) < 10e-3:
             raise MeasureError(f"edge at {start:g} s swings {swing * 1e3:.3g} mV, at least 10 mV is needed")
-
-        # 20 % and 80 % crossings
         points = window(times, vout, start, stop)
         direction = math.copysign(1.0, swing)
+
+        # Overshoot past the final level, as a share of the swing
+        beyond = max(direction * (value - final) for _, value in points)
+        side = "rise" if swing > 0 else "fall"
+        overshoots[side] = max(overshoots.get(side, 0.0), max(0.0, beyond) / abs(swing) * 100)
+
+        # 20 % and 80 % crossings
         t20 = first_reach(points, before + 0.2 * swing, direction)
         t80 = first_reach(points, before + 0.8 * swing, direction)
         if t20 is None or t80 is None:
@@ -271,7 +276,9 @@ def slew(table, options):
         if t80 <= t20:
             raise MeasureError(f"edge at {start:g} s passes 20 % to 80 % within one sample")
         rates.append(0.6 * abs(swing) / (t80 - t20))
-    return {"sr_vus": min(rates) * 1e-6}, []
+    figures = {"sr_vus": min(rates) * 1e-6, "overshoot_pct": max(overshoots.values())}
+    figures.update({f"{side}_overshoot_pct": value for side, value in sorted(overshoots.items())})
+    return figures, []
 
 
 def ring(table, options):

@@ -393,6 +393,31 @@ def test_slew_of_exponential_edges(tmp_path):
     assert passes("slew", path)["sr_vus"] == pytest.approx(expected, rel=2e-3)
 
 
+def overshoot_steps(path, rise_peak, fall_peak):
+    # Ramp at 1 V/us to the level plus a peak, then back to the level at 0.5 V/us
+    def edge(start, level, peak, sign):
+        def value(t):
+            top = 0.5 + peak
+            if t < top * 1e-6:
+                return start + sign * t * 1e6
+            return start + sign * max(0.5, top - (t - top * 1e-6) * 0.5e6)
+        return value
+    return step_file(path, edge(0.7, 1.2, rise_peak, 1), edge(1.2, 0.7, fall_peak, -1))
+
+
+@pytest.mark.parametrize("rise_peak, fall_peak", [(0.06, 0.01), (0.0, 0.04)])
+def test_slew_overshoot_of_each_edge(tmp_path, rise_peak, fall_peak):
+    figures = passes("slew", overshoot_steps(tmp_path / "o.dat", rise_peak, fall_peak))
+    assert figures["rise_overshoot_pct"] == pytest.approx(rise_peak / 0.5 * 100, abs=0.05)
+    assert figures["fall_overshoot_pct"] == pytest.approx(fall_peak / 0.5 * 100, abs=0.05)
+    assert figures["overshoot_pct"] == pytest.approx(max(rise_peak, fall_peak) / 0.5 * 100, abs=0.05)
+
+
+def test_slew_undershoot_is_no_overshoot(tmp_path):
+    figures = passes("slew", exponential_steps(tmp_path / "o.dat", 1e-6, 2e-6))
+    assert figures["overshoot_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
 def test_slew_needs_a_microsecond_before_the_edge(tmp_path):
     fails("slew", ramp_steps(tmp_path / "r.dat", 2e6, 1e6), "--t1", 0.5e-6)
 
