@@ -85,38 +85,51 @@ amplifiers, stage 2 counts M11 and M12, and stage 3 counts M16.
    :header-rows: 1
 
    * - Block
+     - Specification
      - tt
      - ss_cold
      - ff_hot
      - fs_hot
+     - Reason for the departure
    * - bias
+     - about 10 uA
      - 5.7 uA
      - 4.1 uA
      - 7.6 uA
      - 6.5 uA
+     - The beta multiplier runs about 1 uA a branch, which is all its users need.
    * - stage1
+     - 60 uA at most
      - 21.5 uA
      - 14.9 uA
      - 29.1 uA
      - 21.6 uA
+     - Within its ceiling. More folded current raises the offset through the sinks and loads.
    * - stage2
+     - 20 uA at most
      - 40.4 uA
      - 27.7 uA
      - 56.2 uA
      - 48.9 uA
+     - Over its ceiling, because its current sets P1 = Gmb1/Cz, the pole that limits the local
+       loop at 1 nF.
    * - stage3
+     - about 200 uA
      - 95 uA
      - 69 uA
      - 131 uA
      - 115 uA
+     - Half the budget. With this class-A output a larger current raises the local loop's gain at
+       1 nF faster than its margin allows (see the design failures).
 
-The split follows from the local loop and the offset. Stage 2 carries twice the current of stage 1
-because its current sets P1 = Gmb1/Cz, the pole that limits the local loop at 1 nF. Stage 3 is kept
-near 100 uA because, with a class-A output, a larger quiescent current raises the local loop's gain
-at 1 nF without adding sourcing current (the class-AB stages that would have used it fell into a
-limit cycle, see the design failures). Stage 1 is set by offset and GBW: a 2 uA tail and folded
-branches of 4.3 uA each for the current buffer. Quiescent power is 0.283 mW at tt (extraction),
-against a limit of 1.05 mW.
+Stage 1 is set by offset and GBW: a 2 uA tail and folded branches of 4.3 uA each for the current
+buffer. Quiescent power is 0.283 mW at tt (extraction), against a limit of 1.05 mW. The output stage's
+own current is held by the project row output_quiescent (160 to 240 uA at tt, from a transient),
+which is not met and stands in the pending list. The quiescent bench reads 91.8, 65.8, 126 and
+109 uA at tt, ss_cold, ff_hot and fs_hot on the extraction, and over 30 fixed-seed mismatch samples
+86.1 to 105 uA at tt (sigma 4.9 uA), 59.9 to 78.1 uA at ss_cold, 121 to 140 uA at ff_hot and 104 to
+121 uA at fs_hot (``signoff sim`` of the quiescent bench with 30 samples at each corner, on a copy of
+the configuration that adds a stretch row for the spread).
 
 Results
 -------
@@ -202,6 +215,24 @@ Results
      - 11.9 us
      - 4.2 us
      - 6.3 us
+   * - 1 % settling of the 0.2 to 0.7 V steps, 10 nF (project row)
+     - at most 25 us
+     - 19.3 us
+     - 27.3 us, missed
+     - 14.6 us
+     - 18.9 us
+   * - Overshoot of the 0.2 to 0.7 V steps, worst of 1 and 10 nF (project row)
+     - at most 10 %
+     - 27.3 %, missed
+     - 29.1 %, missed
+     - 23.8 %, missed
+     - 23.6 %, missed
+   * - Output stage quiescent current (project row, tt alone)
+     - 160 to 240 uA
+     - 91.8 uA, missed
+     - 65.8 uA
+     - 126 uA
+     - 109 uA
    * - Ready after a supply ramp, 1 nF, three levels (project row)
      - at most 50 us
      - 10.0 us
@@ -255,6 +286,264 @@ Offset sigma is 1.37 mV over 30 fixed-seed mismatch samples at tt (limit 3 mV). 
 0.283 mW at tt (limit 1.05 mW). At 1 nF the kickback packets of one sign are not back within 0.25 mV
 before the next packet at tt, ss_cold and fs_hot (0.34, 1.15 and 0.32 mV left), so recovery has no
 value there.
+
+Loop dynamics per corner
+------------------------
+
+The buffer has two loops. The local loop runs from out through Cm into cm, through the current buffer to o1,
+and through stages 2 and 3 back to out. The outer loop is the unity-gain follower. Every figure here comes
+from the extracted core with the bias simulated from its schematic, except the pole estimates, which come
+from the schematics. Where a figure was taken at the three reference levels (0.2, 0.45 and 0.7 V), the table
+gives the worst of the three and names its level in parentheses.
+
+Local loop
+~~~~~~~~~~
+
+The lfl bench breaks the local loop between out and cmo and keeps the follower closed for bias. Each row
+gives the crossover and the margin at the level with the least margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Crossover, 1 nF
+     - Margin, 1 nF
+     - Crossover, 10 nF
+     - Margin, 10 nF
+   * - tt
+     - 4.40 MHz
+     - 55.0 deg (0.45 V)
+     - 482 kHz
+     - 64.4 deg (0.2 V)
+   * - ss_cold
+     - 3.88 MHz
+     - 52.0 deg (0.2 V)
+     - 416 kHz
+     - 63.3 deg (0.7 V)
+   * - ff_hot
+     - 5.02 MHz
+     - 56.1 deg (0.45 V)
+     - 559 kHz
+     - 65.6 deg (0.2 V)
+   * - fs_hot
+     - 4.47 MHz
+     - 49.4 deg (0.45 V)
+     - 482 kHz
+     - 65.5 deg (0.2 V)
+
+Extraction, from ``signoff sim signoff/refbuf.toml lfl --corner tt,ss_cold,ff_hot,fs_hot --at
+cload=1n,10n --at vref=0.2,0.45,0.7 --samples 0``. The crossover falls about nine times from 1 to 10 nF.
+At 10 nF it sits 2.1 to 2.3 times above the GBW at 0.45 V, and the margin is 9 to 16 degrees higher than
+at 1 nF.
+
+Non-dominant poles
+~~~~~~~~~~~~~~~~~~
+
+The local loop's non-dominant poles are P1 = Gmb1/Cz and P2 = 1/(Rz Cpb) from the zero network of stage 2,
+and P3 = Gma/Cm at cm. They were estimated on the schematic operating point at a 0.45 V input and 10 nF, from
+scratch benches outside the committed configuration, run with ``signoff sim --schematic``. One lists every
+device after an operating point, as the headroom bench does. The other two are the lfl bench with the
+voltages at cm and cmo saved, and with v2 and o1 saved.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gmb1
+     - Cz
+     - Rz
+     - Cpb
+     - Gma
+     - Cm
+   * - tt
+     - 445 uS
+     - 1.18 pF
+     - 320 kOhm
+     - 72.4 fF
+     - 1.70 mS
+     - 10.9 pF
+   * - ss_cold
+     - 375 uS
+     - 1.34 pF
+     - 365 kOhm
+     - 73.8 fF
+     - 1.38 mS
+     - 12.4 pF
+   * - ff_hot
+     - 516 uS
+     - 1.04 pF
+     - 273 kOhm
+     - 72.3 fF
+     - 1.99 mS
+     - 9.57 pF
+   * - fs_hot
+     - 461 uS
+     - 1.18 pF
+     - 320 kOhm
+     - 71.7 fF
+     - 1.39 mS
+     - 10.9 pF
+
+The inputs were obtained as follows:
+
+- Gmb1 is the gm of M13 at the operating point.
+- Cz (4 units) and Cm (37 units) use the MIM area capacitance and edge bias of the corner's capacitor
+  parameters (2.00, 2.23 and 1.78 fF/um2 at nominal, high and low). They agree with the simulator's own
+  capacitor values.
+- Rz is the res_high_po sheet resistance of the corner (325, 370 and 277 Ohm/sq) times 345/0.35. The simulator
+  gives 4 to 11 % more, because its value includes the head resistance, the width bias and the temperature.
+- Cpb is cgg of M13 and M14 plus cdd of M11 and M13 at the operating point. ngspice reports cdd without the
+  overlap and junction terms, so it is near zero in saturation, and Cpb is in practice the two gate
+  capacitances.
+- Gma is 1/\|Z(cm)\| at 1 MHz, with Z(cm) = v(cm)/(s Cm (v(cmo) - v(cm))) from an AC run with the local loop
+  broken between out and cmo. Z(cm) is resistive there (within 1.1 degrees).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - P1
+     - P2
+     - P3
+     - Stage-2 pair
+   * - tt
+     - 59.9 MHz
+     - 6.86 MHz
+     - 24.8 MHz
+     - 21.9 MHz, Q 2.5
+   * - ss_cold
+     - 44.7 MHz
+     - 5.92 MHz
+     - 17.8 MHz
+     - 17.6 MHz, Q 2.3
+   * - ff_hot
+     - 79.4 MHz
+     - 8.06 MHz
+     - 33.0 MHz
+     - 27.3 MHz, Q 2.6
+   * - fs_hot
+     - 62.1 MHz
+     - 6.93 MHz
+     - 20.3 MHz
+     - 22.0 MHz, Q 2.6
+
+Schematic, from the scratch benches above. Note that P1 lies above P2 at every corner, so the two do not act
+as separate real poles. Solved together, with Cz and the gate of M13 on vx and the rest of the capacitance on
+v2, they form the complex pair in the last column. An AC run of v2 against o1 on the same schematic peaks
+within 5 % of that frequency, and three to four times lower than the lossless pair would. Read as two real
+poles, P1 and P2 overstate the phase lag at the 1 nF crossover by about 20 degrees, so use the pair when you
+budget that margin. With the overlap and junction capacitances added to Cpb and the simulator's Rz, P2 moves
+to 7.2 to 9.9 MHz.
+
+P3 and the pair sit 4.5 to 6.6 times above the local loop's crossover at 1 nF. P3 is closest to the
+crossover at fs_hot and ss_cold (4.5 and 4.6 times), the two corners with the least local margin. On the
+extracted core Gma reads about 8 % lower, which moves P3 to 16.3 to 30.5 MHz (the same AC run without
+``--schematic``).
+
+Outer loop
+~~~~~~~~~~
+
+Each figure is the lowest of the three levels, and the level named is where that figure occurs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - UGB, 1 nF
+     - Phase margin, 1 nF
+     - Gain margin, 1 nF
+     - UGB, 10 nF
+     - Phase margin, 10 nF
+     - Gain margin, 10 nF
+   * - tt
+     - 192 kHz (0.7 V)
+     - 87.9 deg (0.2 V)
+     - 20.8 dB (0.2 V)
+     - 223 kHz (0.7 V)
+     - 68.6 deg (0.2 V)
+     - 12.3 dB (0.2 V)
+   * - ss_cold
+     - 154 kHz (0.7 V)
+     - 90.3 deg (0.2 V)
+     - 23.6 dB (0.2 V)
+     - 181 kHz (0.7 V)
+     - 73.3 deg (0.2 V)
+     - 14.5 dB (0.2 V)
+   * - ff_hot
+     - 235 kHz (0.7 V)
+     - 84.9 deg (0.2 V)
+     - 18.1 dB (0.2 V)
+     - 268 kHz (0.7 V)
+     - 64.2 deg (0.2 V)
+     - 10.4 dB (0.2 V)
+   * - fs_hot
+     - 178 kHz (0.2 V)
+     - 86.9 deg (0.2 V)
+     - 19.7 dB (0.2 V)
+     - 202 kHz (0.2 V)
+     - 69.6 deg (0.45 V)
+     - 11.7 dB (0.45 V)
+
+Extraction, from ``signoff sim signoff/refbuf.toml loop --corner tt,ss_cold,ff_hot,fs_hot --at
+cload=1n,10n --at vref=0.2,0.45,0.7 --samples 0``. The phase margin is lowest at 10 nF, at 0.2 V except at
+fs_hot, and ff_hot is the worst corner for both margins at either load.
+
+Figures of merit
+~~~~~~~~~~~~~~~~
+
+FOM_S = GBW CL/P and FOM_L = SR CL/P are taken at CL = 10 nF. GBW is the UGB at 10 nF and 0.45 V from the loop
+run above. SR is the slew bench's rate on its slower edge, which is the rising edge at every corner. P is the
+quiescent power from the power bench at the corner's supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - GBW
+     - SR
+     - P
+     - FOM_S (MHz pF/mW)
+     - FOM_L ((V/us) pF/mW)
+   * - tt
+     - 225 kHz
+     - 0.052 V/us
+     - 0.283 mW
+     - 7,960
+     - 1,830
+   * - ss_cold
+     - 185 kHz
+     - 0.037 V/us
+     - 0.189 mW
+     - 9,800
+     - 1,970
+   * - ff_hot
+     - 269 kHz
+     - 0.066 V/us
+     - 0.411 mW
+     - 6,540
+     - 1,610
+   * - fs_hot
+     - 211 kHz
+     - 0.052 V/us
+     - 0.311 mW
+     - 6,770
+     - 1,660
+   * - Paper, Table V, 10 nF
+     -
+     -
+     -
+     - 73,611
+     - 20,833
+
+Extraction, from the loop run above, ``signoff sim signoff/refbuf.toml slew --corner
+tt,ss_cold,ff_hot,fs_hot --at cload=10n --samples 0`` and the same command for the power bench. The
+quiescent-power row names tt alone, so ``--corner`` runs the power bench at the other three corners.
+
+FOM_S is 7.5 to 11 times below the paper's and FOM_L 10.6 to 13 times. At tt the buffer draws about twice
+the paper's 144 uW. Its GBW is under a quarter of the paper's (above 0.95 MHz by its title), for the
+reasons given in From 0.35 um to SKY130. The rising edge is limited by the class-A output. The falling edge
+of the same slew run, timed by the same 20 to 80 % rule, is 3.1 to 4.1 times faster. When you compare slew
+rates with the paper, note that its way of combining the two edges was not checked here.
 
 Mismatch
 --------
@@ -331,9 +620,12 @@ cascode M10C keeps 296 mV or more at every point.
 Crossings
 ---------
 
-The block benches were run once, outside CI, at the crossings of the specification's ranges, on a
-scratch netlist of the committed schematics (no extraction): ss at 1.7 V and 85 C; ff at 1.7 V and
-85 C; ff at 1.7 V and -40 C with high passives; ss at 1.9 V and 85 C with low passives.
+The loop, local-loop, kickback and start-up benches were run once, outside CI, at the crossings of
+the specification's ranges, on the extracted core with the bias from its schematic. The run used
+``signoff sim`` on a copy of the configuration that adds five corners: ss at 1.7 V and 85 C; ff at
+1.7 V and 85 C; ff at 1.7 V and -40 C with high passives; ss at 1.9 V and 85 C with low passives;
+sf at 1.7 V and -40 C. Loop figures are the worst of vref 0.2 and 0.7 V, and start-up is the 2 us
+ramp (every 1 ms ramp is ready at its end).
 
 .. list-table::
    :header-rows: 1
@@ -343,42 +635,52 @@ scratch netlist of the committed schematics (no extraction): ss at 1.7 V and 85 
      - ff, 1.7 V, 85 C
      - ff, 1.7 V, -40 C, high
      - ss, 1.9 V, 85 C, low
-   * - Phase margin, 10 nF, 0.2 and 0.7 V
-     - 60.5 deg
-     - 66.5 deg
-     - 74.6 deg
-     - 52.7 deg
-   * - Local loop margin, 1 nF, 0.2 and 0.7 V
-     - 62.6 deg
-     - 61.0 deg
-     - 60.6 deg
-     - 67.0 deg
+     - sf, 1.7 V, -40 C
+   * - Phase margin, 10 nF
+     - 63.2 deg
+     - 69.0 deg
+     - 76.1 deg
+     - 56.4 deg
+     - 67.5 deg
+   * - Unity-gain bandwidth, 10 nF
+     - 239 kHz
+     - 204 kHz
+     - 160 kHz
+     - 318 kHz
+     - 226 kHz
+   * - Local loop margin, 1 nF
+     - 54.2 deg
+     - 50.5 deg
+     - 50.0 deg
+     - 60.0 deg
+     - 57.7 deg
    * - Kickback recovery, 10 nF
+     - 2.71 us
+     - 2.59 us
+     - 2.98 us
+     - 2.31 us
      - 2.75 us
-     - 2.73 us
-     - 3.06 us
-     - 2.35 us
    * - Kickback recovery, 1 nF
-     - 3.69 us
-     - 4.05 us
+     - 4.88 us
      - not recovered
-     - 2.32 us
-   * - Static error
-     - 0.0005 mV
-     - 0.0013 mV
-     - 0.0002 mV
-     - 0.0007 mV
-   * - Worst Vds - Vdsat
-     - M3, M4, 91 mV
-     - M3, M4, 53 mV
-     - M9, 74 mV
-     - M15, 83 mV
+     - not recovered
+     - 3.33 us
+     - not recovered
+   * - Ready after a 2 us ramp, 10 nF and 1 nF
+     - 21.5 and 9.7 us
+     - 18.5 and 9.7 us
+     - 22.2 and 14.3 us
+     - 16.6 and 7.6 us
+     - 24.5 and 11.4 us
 
-Every binding row holds at the crossings. The thinnest is the phase margin at ss, 1.9 V, 85 C with
-low passives (52.7 degrees at 0.2 V and 10 nF on the schematic, 56.4 degrees on the extracted core
-with ``signoff sim`` on a copy of the configuration that adds the corner), where GBW is highest. The kickback at 1 nF with
-fast, cold devices and high passives fails as it does at ss_cold; it is covered by the pending
-project row.
+Every binding row holds at the crossings, and so do the local-loop and start-up rows. The thinnest
+is the phase margin at ss, 1.9 V, 85 C with low passives, where GBW is highest. The kickback at 1 nF
+misses at four of the five crossings, as it does at tt, ss_cold and fs_hot, and is covered by the
+pending row kickback_small_load.
+
+An earlier run on the schematic at the first four crossings gave a static error of 0.0013 mV or
+less and a worst Vds - Vdsat of 53 mV (M3 and M4 at ff, 1.7 V, 85 C). Those two records were not
+rerun on the extraction.
 
 Simulator tolerance
 -------------------
@@ -690,5 +992,8 @@ Open items
 
 The list that CI prints, signoff/pending, is the authority. At the time of this run it holds the
 kickback recovery at 1 nF (tt, ss_cold and fs_hot), the kickback rebound (the output stage is not
-class AB), the core's own local-loop row (the bias is not drawn) and the reversed-mirror fault
-(caught by LVS, not by a simulated row).
+class AB), the output stage's quiescent current (half of its budget), the settling of the full step
+into 10 nF at ss_cold and the overshoot of that step (both from the wind-up of o1), the core's own
+local-loop row (the bias is not drawn) and the reversed-mirror fault (caught by LVS, not by a
+simulated row). The design failures record the resizings that were tried for the output stage and
+the bandwidth, and why none was kept.

@@ -2,8 +2,9 @@ Design review
 =============
 
 This table holds every finding of the plan's review (A to I), of the second review of the plan
-(R2-1 to R2-3), of the review of the first circuit (J to N), and of the reviews of the changes made
-since (P1 to P6 for the class-AB proposal, Q1 to Q8 for the circuit as built). Each row gives the case
+(R2-1 to R2-3), of the review of the first circuit (J to N), of the reviews of the changes made
+since (P1 to P6 for the class-AB proposal, Q1 to Q8 for the circuit as built), and of the review of
+the drawn core (R to U). Each row gives the case
 that fails, its severity, the fix or the reason for none, and the test or run that covers it.
 
 Unless a row says otherwise, figures come from ``signoff run signoff/refbuf.toml`` on the extracted
@@ -231,3 +232,41 @@ simulated directly with the kit's models.
      - Low
      - The reasons are given in the datasheet's current split.
      - Datasheet.
+   * - R
+     - The output stage runs at 95 uA at tt (69 to 131 uA over the locked corners), half of its
+       200 uA budget, and its current is set through M12 (L = 2) against M9 (L = 12), a ratio of
+       unlike devices.
+     - Medium
+     - Not fixed. Resizings that set the output near 200 uA by like devices broke the offset, the
+       outer margin or the 1 nF local loop (design failures, "Output stage at its budget and a
+       faster loop", attempts 1 to 4). The split table of the datasheet shows the specification's
+       column beside the measured one, with the reasons.
+     - Project row output_quiescent (160 to 240 uA at tt, from a transient), not met and listed as
+       pending with its figure.
+   * - S
+     - Gmf is a quarter of GmL, so the full step into 10 nF winds o1 to its floor, overshoots and
+       settles in 27.3 us at ss_cold.
+     - High
+     - Not fixed. A matched Gmf (attempt 4 of the same note) settles the full step in 13.8 us but
+       overshoots more. An o1 clamp near its operating range is the remaining fix.
+     - Project rows full_step (10 nF, at most 25 us) and slew_overshoot (1 and 10 nF, at most
+       10 %), both listed as pending with their figures (27.3 us at ss_cold, 23.6 to 29.1 % at
+       10 nF); full_step_small_load met; slew_rate (stretch) printed.
+   * - T
+     - The local loop's poles P2 and P3 leave no room to raise GmL or GBW without losing the 1 nF
+       local loop.
+     - High
+     - Not fixed. The sizing trials located the limit on v2 (the active zero's network, damped by
+       the output conductance on v2) and on the pg pole, which the offset ties to the load area.
+       The datasheet gives the local loop's crossover and margin and the estimated P1 to P3 per
+       corner.
+     - lfl_margin met on the extraction (49.4 degrees worst, fs_hot, 1 nF); phase_margin and the
+       gain margin at 10 nF in the datasheet; kickback_small_load and kickback_rebound pending.
+   * - U
+     - GBW at 10 nF is 0.19 to 0.29 MHz against the paper's 0.95 MHz, and the 1 nF packets of one
+       sign are not recovered.
+     - High
+     - Not fixed. Attempt 2 reached 0.31 to 0.38 MHz and recovered the 1 nF packets, at an offset
+       sigma of 6.1 to 7.1 mV.
+     - loop bench (unity-gain bandwidth per corner at 1 and 10 nF in the datasheet);
+       kickback_small_load pending.

@@ -135,6 +135,15 @@ the 0.18 to 0.22 MHz GBW.
   margin fell to 47 degrees at ff_hot and 38 degrees at ss, 1.9 V, 85 C with low passives.
 - On the kept circuit, a wider M16 (18/1 in place of 12/1) left the ss_cold packets unrecovered
   (0.35 mV left, scratch netlist).
+- Attempt 4: attempt 2 of "Output stage at its budget and a faster loop" (the folding sinks at twice
+  their current, Cm at 22 units, small loads). The 1 nF packets were recovered in 2.16 us at tt and
+  3.31 us at ss_cold, but the offset sigma rose to 7.1 mV, so it was not kept. The rebound stayed
+  at 59 % (tt) and 90 % (ss_cold) at 1 nF and 44 to 49 % at 10 nF.
+- Attempt 5: attempt 4 of the same note (output stage at 191 uA with a matched Gmf) left the ss_cold
+  packets unrecovered and the rebound at 55 to 90 %.
+- At the crossings (extracted core, see the datasheet) the 1 nF packets miss at ss, 1.7 V, 85 C
+  (4.88 us) and are not recovered at ff, 1.7 V, 85 C, at ff, 1.7 V, -40 C with high passives and at
+  sf, 1.7 V, -40 C.
 
 Model with the paper's second-order local loop
 ----------------------------------------------
@@ -164,3 +173,55 @@ The second run simulated, but the model's packets under the fault were not back 
 before the next one, so model_recover_us had no value, which is an error and not a catch. The last
 packet of the model's train now gets 50 us, so a slow recovery is timed. The fault now fails
 model_recover at every corner (5.2 to 7.0 us against 4.5 us).
+
+Output stage at its budget and a faster loop
+--------------------------------------------
+The output stage runs at about half of its 200 uA budget, with Gmf a quarter of GmL, and GBW at
+10 nF is 0.19 to 0.29 MHz. Four resizings were tried and none was kept, because each one broke a
+row that the current circuit meets. Every figure below comes from ``signoff sim --schematic`` on a
+scratch copy of the project whose stage netlists were resized, at tt, ss_cold and ff_hot, with the
+input at 0.2 and 0.7 V unless noted. At a 0.45 V input the current circuit gives a 1 nF local loop
+of 61.3 degrees at ss_cold and an outer margin of 61.2 degrees at ff_hot and 10 nF on the same runs.
+
+- Attempt 1: M15 at 120/0.5 and M16 as eight copies of M11 (16/0.5), which puts 210 uA in the
+  output at tt by a ratio of like devices, with Cm halved to 18 units. The unity-gain bandwidth at 10 nF
+  rose to 0.45 MHz at tt, but the local loop at 1 nF crossed at 7.9 MHz with 34.7 degrees (tt, 0.45 V).
+  Nearly all of the lag came from v2. M11 at L = 0.5 adds 10 uS of output conductance there, which
+  damps the resonance of the active zero's network with the capacitance on v2. M11 and M16 at
+  L = 1 (32/1) gave back about 10 degrees (36.4 to 50.5 degrees at 0.45 V). M13 and M14 at L = 0.25,
+  or a shorter Rz with a larger Cz, gained 2 degrees at most, and shorter devices lost up to 10.
+- Attempt 2: loads M9 and M10 at 12/4, with M12 as four 6/4 units on pg so that the output current
+  follows a ratio of like devices, and folding sinks at twice their current so that the current
+  buffer (M8 at 9.3 uA) raises P3. The local loop at 1 nF met 56.4 degrees at ss_cold, the outer
+  margin 53.1 degrees, the 1 nF packets were recovered (2.16 us at tt, 3.31 us at ss_cold, at
+  0.45 V) and the full step settled in 11.5 us (tt and ss_cold). The offset sigma rose to 6.1 and
+  7.1 mV (30 samples at tt and ss_cold), against 3 mV, because the loads lost five sixths of their gate area
+  and both the sinks and the loads carry twice the current.
+- Attempt 3: loads back at 25/12, M12 as a copy of M9, and the pair at 96/5 (Gm1 17 uS at 0.95 uA,
+  up from 12.7 uS) with Cm at 33 units. The offset sigma fell to 1.5 mV at tt and 1.77 mV at
+  ss_cold, but the outer margin at 10 nF fell to 21 to 32 degrees at ff_hot (C1 at 12 and 16 units).
+  With three 300 um2 gates on pg its pole sits near 1 MHz, while the unity-gain bandwidth reaches
+  0.46 MHz at ff_hot.
+- Attempt 4: stage 1 as it is, M15 at 120/0.5, M16 as seven 32/1 fingers against M11 at 16/1
+  (191 uA at tt, Gmf 1.9 mS against GmL 3.4 mS), M12 at 7.3/2 (still unlike M9) and C1 at 40 units.
+  The full step into 10 nF settled in 13.8 us at ss_cold (27.3 us today), slew rose to 0.080 V/us
+  at ss_cold, and the offset sigma stayed at 1.86 and 2.02 mV (tt and ss_cold). The 1 nF local loop
+  fell to 57.9 degrees and the outer margin to 52.9 degrees at ff_hot, about 9 degrees of which the
+  drawn wiring would take again. The rising full step into 10 nF overshot 18 to 32 %, more than the
+  24 to 29 % of today's extraction, because the stronger source winds further while o1 recovers from its floor. The 1 nF packets
+  at ss_cold were still not recovered. Moving MIM units between C1 and C2 trades the two margins
+  almost one for one (59.1 and 49.4 degrees with C1 at 34 and C2 at 20 units, 60.3 and 45.9 with
+  30 and 24, every vref, at four corners), so the larger output stage costs about 10 degrees of
+  their sum against the current circuit. The core script, run on a scratch copy with these sizes
+  and C1 split into two rows of 20 units, drew a layout that ``signoff extract`` took without an LVS
+  error. On that extraction the 1 nF local loop kept only 40.6 degrees at ss_cold (outer margin
+  56.1 degrees at ff_hot, 10 nF, every vref, four corners).
+
+The cause is one trade between offset, the pg pole and GBW. P3/GBW equals Gma/Gm1 and does not
+depend on Cm. The pg pole is gm9 over the gate area on pg. The offset that the loads add is
+gm9 times their threshold mismatch over Gm1, and that mismatch falls only as the square root of the
+same gate area. A higher GBW at a held offset therefore needs a larger Gm1 with Cm and C1 raised
+together, which costs MIM area that the core already exceeds, or loads degenerated with
+res_high_po, which o1's level leaves no room for at ff_hot. The overshoot of the full step is a
+separate wind-up of o1 and needs a clamp of o1 near its operating range. These rows stay in the
+pending list with their figures.

@@ -53,6 +53,9 @@ real-number model, fitted on the extracted core at each corner by the `model` be
 | Static error, 30 samples at fs_hot (project row) | at most 0.5 mV | 0.131 mV | fs_hot |
 | Offset sigma at 0.2 and 0.7 V (project row) | at most 3 mV | 1.53 mV | ss_cold, 0.7 V |
 | Phase margin, 30 samples (project row) | at least 45 deg | 62.2 deg | ff_hot, 10 nF |
+| Full-range step at 10 nF, 1 % settling (project row) | at most 25 us | 27.3 us, missed | ss_cold |
+| Overshoot of the full-range steps, 1 and 10 nF (project row) | at most 10 % | 29.1 %, missed | ss_cold, 10 nF, rising edge |
+| Output stage quiescent current at tt (project row) | 160 to 240 uA | 91.8 uA, missed | tt |
 | Kickback recovery, 1 and 3.3 nF (project row) | at most 4.5 us | not recovered, missed | tt, ss_cold, fs_hot at 1 nF |
 | Kickback rebound, 1 to 10 nF (project row) | at most 25 % | 90.5 %, missed | ff_hot, 1 nF |
 | Output noise at 10 kHz (stretch) | at most 200 nV/rtHz | 159 nV/rtHz | fs_hot |
@@ -112,9 +115,9 @@ SIGNOFF OPEN, because every row that fails stands in `signoff/pending`.
 |---|---|
 | xschem/ | bias, stage1, stage2 and stage3 schematics and symbols, xschemrc |
 | spice/ | core.spice and refbuf.spice, the levels above the leaf cells |
-| benches/ | one ngspice deck a bench, measure.py, which reads their waveforms, headroom.py, which reads the operating point, and model.py with the decks in benches/model/, the model bench |
+| benches/ | one ngspice deck a bench, measure.py, which reads their waveforms, headroom.py, which reads the operating point, quiescent.py, which finds the output devices in the netlist and averages their drain currents, and model.py with the decks in benches/model/, the model bench |
 | model/ | refbuf.sv (the model), tb_refbuf.sv (its testbench), fit.py (the parameter fit), record.py (the long kickback record), params/ (one fitted set a corner, written by `make model-params`) |
 | layout/ | core.tcl, the Magic script that draws the core, and core_png.py, which draws its picture |
 | signoff/ | refbuf.toml, the locked limits, core.toml (the drawn core), pending |
 | doc/ | datasheet, design review, design failures, kickback_record.rst (written by `make kickback-record`), the plots (made by `make plots`, doc/plots.py) and core_layout.png (made by `make layout-png`) |
-| tests/ | measurement, fit, model and record tests, the null runs, and faults/ (deliberate test bugs as patches) |
+| tests/ | measurement, quiescent-current, fit, model and record tests, the null runs, and faults/ (deliberate test bugs as patches) |
