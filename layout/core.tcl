@@ -40,8 +40,9 @@ set cap_unit 12
 array set caps {cm 37 c1 15 c2 16 cz 4}
 
 # Channel tracks, bottom to top: the lower serve the bottom row, the upper the top row
-# The zero network's nodes (vx, v2) sit on the rail edge of the channel, away from the signal tracks
-set lower_tracks {vss vx v2 nb s3 s4 f1 f2 cx cm y7 y8 vdd pg o1 o3 out}
+# The zero network's nodes (vx, v2) sit on the rail edge of the channel, away from the signal tracks,
+# with the quiet nb between them: a few fF across Rz cost the local loop degrees at 1 nF
+set lower_tracks {vss vx nb v2 s3 s4 f1 f2 cx cm y7 y8 vdd pg o1 o3 out}
 set upper_tracks {o3 out o1 pc n10 n9 pg f2 f1 inn inp pb tail vdd}
 set track_pitch 0.8
 set cell_gap 2.0
@@ -430,12 +431,16 @@ foreach name {mt m910 m9c m10c m12 m16} {
 rect nwell $well_left $row_edge $top_right [expr {$row_edge + $row_height}]
 
 puts "core: drawing the capacitor array"
-# Rows top to bottom; each piece is a cap, its unit count, its top-plate net and its bottom-plate net
+# Rows top to bottom; each piece is a cap, its unit count, its top-plate net, its bottom-plate net
+# and, if given, the x at which it is centred.
+# Cz sits alone under its own trunk and the Cm rows come before C2 and C1, so that neither the vx nor
+# the cm trunk runs beside or over a plate of o3 or o1.
 set cap_rows [list \
-    [list [list c2 $caps(c2) o3 vss] [list cz $caps(cz) vx vss]] \
-    [list [list c1 $caps(c1) o1 vdd]] \
+    [list [list cz $caps(cz) vx vss $plate_trunk(vx)]] \
     [list [list cma 15 cm cmo]] \
-    [list [list cmb [expr {$caps(cm) - 15}] cm cmo]]]
+    [list [list cmb [expr {$caps(cm) - 15}] cm cmo]] \
+    [list [list c2 $caps(c2) o3 vss]] \
+    [list [list c1 $caps(c1) o1 vdd]]]
 set unit_pitch [expr {$cap_unit + 3.06}]
 set plate_half [expr {$cap_unit / 2.0 + 0.2}]
 set y [expr {$bottom_edge - 3.0}]
@@ -462,6 +467,9 @@ foreach cap_row $cap_rows {
         lassign $piece name count top bottom
         set size [generate $name cap_mim_m3_1 w $cap_unit l $cap_unit nx $count ny 1]
         lassign $size piece_width piece_height
+        if {[llength $piece] > 4} {
+            set x [expr {max($x, [lindex $piece 4] - $piece_width / 2.0)}]
+        }
         set xc [expr {$x + $piece_width / 2.0}]
         place $name $xc $row_y
         set top_y [expr {$row_y + $plate_half + 2.0 + 2.0 * [lsearch $top_nets $top]}]
