@@ -36,14 +36,14 @@ simulated directly with the kit's models.
      - C1 on o1 and C2 on o3 set the loop's gain. Stage 2 and the current buffer run at higher
        current to raise P1 and P3.
      - ``lfl`` bench, project row lfl_margin at 1, 3.3 and 10 nF and three input levels. Met:
-       49.4 degrees worst (fs_hot, 1 nF).
+       55.0 degrees worst (fs_hot, 1 nF).
    * - C
      - Stage-1 sinks at the plan's currents carry gm near 10 Gm1 and dominate offset and noise.
      - Medium
      - Stage 1 draws 21 uA at tt. The sinks are 40/16 with res_high_po degeneration. The tail was
        raised 1.8 times when the folding currents went up, to hold the offset, and Cm with it.
-     - offset_sigma met (1.37 mV, 30 samples at tt); offset_sigma_ends met at tt, ss_cold and
-       fs_hot (1.53 mV worst); output_noise (stretch) met, 159 nV/rtHz at fs_hot.
+     - offset_sigma met (2.07 mV, 30 samples at tt); offset_sigma_ends met at tt, ss_cold and
+       fs_hot (2.25 mV worst); output_noise (stretch) met, 159 nV/rtHz at fs_hot.
    * - D
      - Default reltol accepts sub-millivolt errors in the figures.
      - Medium
@@ -55,7 +55,7 @@ simulated directly with the kit's models.
      - Medium
      - The main-function rows use recover_us; the bench also prints dip_mv, err_mv and
        rebound_pct.
-     - function_tt and function met (3.06 us worst, ss_cold). The model bench prints the model's
+     - function_tt and function met (3.20 us worst, ss_cold). The model bench prints the model's
        dip, recovery and rebound at every corner, and ``make kickback-record`` compares the model with
        the transistors packet by packet at tt (datasheet, Model).
    * - F
@@ -69,7 +69,8 @@ simulated directly with the kit's models.
      - Medium
      - M13:M14 = 18:12 (three and two 6 um units), so Gmb2:Gmb1 = 2:3.
      - fault_mirror_reversed, drawn reversed: no simulated row fails (phase margin at ff_hot and
-       10 nF 64.2 to 54.2 degrees, the local loop at 1 nF rises); LVS catches it in
+       10 nF 60.8 to 49.1 degrees, 45.8 degrees worst of 30 samples, the local loop at 1 nF
+       rises); LVS catches it in
        ``signoff run signoff/core.toml``. Listed as pending.
    * - H
      - A weak-inversion pair gives SR = I_tail/Cm under 0.15 V/us.
@@ -101,7 +102,7 @@ simulated directly with the kit's models.
      - The Gma and pg budgets leave the local loop about 13 degrees at 1 nF.
      - High
      - Stage 2 at three times and the current buffer at 2.3 times their first currents, C2 grown.
-     - lfl_margin met (49.4 degrees worst, fs_hot, 1 nF).
+     - lfl_margin met (55.0 degrees worst, fs_hot, 1 nF).
    * - J
      - The output stage sources current only by M15 backing off: a 10 mV step into 10 nF
        overshoots 26 % at tt, and at 1 nF and ss_cold a -20 pC packet rebounds +21 mV after a
@@ -119,8 +120,8 @@ simulated directly with the kit's models.
      - High
      - RF1 and RF2 (res_high_po) put the pair's drains and the sinks below the folding node, so the
        pair has room at 0.2 V while cm stays where M6 holds it.
-     - Corner fs_hot in the configuration; static_error_mismatch met (0.131 mV worst of 30 samples
-       at fs_hot); offset_sigma_ends met (1.53 mV worst, 0.7 V at ss_cold). The pair keeps 52 mV
+     - Corner fs_hot in the configuration; static_error_mismatch met (0.174 mV worst of 30 samples
+       at fs_hot); offset_sigma_ends met (2.25 mV worst, 0.7 V at ss_cold). The pair keeps 52 mV
        over Vdsat at fs_hot and 0.2 V.
    * - L
      - The stage-1 load cascode M10C is in triode at ff_hot (-59 mV), and the design-failures note
@@ -133,7 +134,7 @@ simulated directly with the kit's models.
      - C1 ties o1 to vss though o1 drives PMOS gates (54 dB PSRR at 1 kHz).
      - Medium
      - C1 returns to vdd; C2 (o3, an NMOS gate) stays on vss.
-     - Project row psrr met (68.3 dB worst at 1 kHz, fs_hot); fault_c1_to_vss, the layout with C1
+     - Project row psrr met (68.1 dB worst at 1 kHz, fs_hot); fault_c1_to_vss, the layout with C1
        on vss again, is caught by psrr.
    * - N
      - The gain margin is thin at 10 nF (8.6 to 8.8 dB).
@@ -186,7 +187,8 @@ simulated directly with the kit's models.
      - The extracted core was run at the worst crossing. The tail and Cm were then raised 1.8 and
        1.5 times for offset, which also raised the outer margin.
      - 56.4 degrees at ss, 1.9 V, 85 C, low passives, on the extracted core (``signoff sim`` on a
-       copy of the configuration with that corner); phase_margin_mismatch 62.2 degrees worst.
+       copy of the configuration with that corner); phase_margin_mismatch 57.4 degrees worst on the
+       current drawing.
    * - Q2
      - Rising slew into 10 nF falls to 0.036 V/us at ss_cold (0.081 before), and on a 200 mV rising
        step o1 falls below cm, the current buffer stops and 1 % settling doubles.
@@ -200,7 +202,7 @@ simulated directly with the kit's models.
        2.6 times and the tail only 1.4 times.
      - Low
      - The tail is now 1.8 times the first (7.2/4), with Cm and C1 1.5 times larger to hold GBW.
-     - offset_sigma_ends now runs at ss_cold too: 1.53 mV worst (30 samples).
+     - offset_sigma_ends now runs at ss_cold too: 2.25 mV worst (30 samples).
    * - Q4
      - The sinks keep 22 mV at ff_hot and 12 mV at sf, 1.7 V, 85 C with low passives, where one
        mismatch sample goes to -3.5 mV.
@@ -256,11 +258,14 @@ simulated directly with the kit's models.
      - The local loop's poles P2 and P3 leave no room to raise GmL or GBW without losing the 1 nF
        local loop.
      - High
-     - Not fixed. The sizing trials located the limit on v2 (the active zero's network, damped by
-       the output conductance on v2) and on the pg pole, which the offset ties to the load area.
-       The datasheet gives the local loop's crossover and margin and the estimated P1 to P3 per
-       corner.
-     - lfl_margin met on the extraction (49.4 degrees worst, fs_hot, 1 nF); phase_margin and the
+     - Partly fixed. The drawn zero network lost about 9 degrees at 1 nF to couplings of a few fF
+       onto vx and v2 and to the cm trunk crossing C1 and C2. Cz, the Cm rows and the vx and v2
+       tracks were redrawn (design failures, "Wiring on the zero network"), which raised the
+       extracted 1 nF local loop from 49.4 to 55.0 degrees worst. The sizing trials located the
+       remaining limit on v2 (the active zero's network, damped by the output conductance on v2)
+       and on the pg pole, which the offset ties to the load area. The datasheet gives the local
+       loop's crossover and margin and the estimated P1 to P3 per corner.
+     - lfl_margin met on the extraction (55.0 degrees worst, fs_hot, 1 nF); phase_margin and the
        gain margin at 10 nF in the datasheet; kickback_small_load and kickback_rebound pending.
    * - U
      - GBW at 10 nF is 0.19 to 0.29 MHz against the paper's 0.95 MHz, and the 1 nF packets of one

@@ -142,7 +142,7 @@ the 0.18 to 0.22 MHz GBW.
 - Attempt 5: attempt 4 of the same note (output stage at 191 uA with a matched Gmf) left the ss_cold
   packets unrecovered and the rebound at 55 to 90 %.
 - At the crossings (extracted core, see the datasheet) the 1 nF packets miss at ss, 1.7 V, 85 C
-  (4.88 us) and are not recovered at ff, 1.7 V, 85 C, at ff, 1.7 V, -40 C with high passives and at
+  (4.65 us) and are not recovered at ff, 1.7 V, 85 C, at ff, 1.7 V, -40 C with high passives and at
   sf, 1.7 V, -40 C.
 
 Model with the paper's second-order local loop
@@ -172,7 +172,7 @@ no schematic names, and the model bench could not probe o1 and cm. The core now 
 The second run simulated, but the model's packets under the fault were not back within 0.25 mV
 before the next one, so model_recover_us had no value, which is an error and not a catch. The last
 packet of the model's train now gets 50 us, so a slow recovery is timed. The fault now fails
-model_recover at every corner (5.2 to 7.0 us against 4.5 us).
+model_recover at every corner (6.5 to 7.3 us against 4.5 us on the current drawing).
 
 Output stage at its budget and a faster loop
 --------------------------------------------
@@ -225,3 +225,19 @@ together, which costs MIM area that the core already exceeds, or loads degenerat
 res_high_po, which o1's level leaves no room for at ff_hot. The overshoot of the full step is a
 separate wind-up of o1 and needs a clamp of o1 near its operating range. These rows stay in the
 pending list with their figures.
+
+Wiring on the zero network
+--------------------------
+The drawn core lost about 9 degrees of the local loop at 1 nF against its schematic (52.2 against
+61.3 degrees at ss_cold and 0.45 V). The extracted netlist of that run was simulated again in
+ngspice with groups of its wiring capacitors removed. Without every capacitor on vx and v2 the
+margin came back to 61.8 degrees, and the couplings, not the loads, did most of it. The o3
+couplings were the largest (4.3 fF to vx, where the vx bar of Cz ran 50 um beside the o3 bar of C2
+in the same row, and 1.7 fF to v2), then 4.2 fF from v2 to vx, whose tracks were neighbours in the
+channel. Removed alone they gave back 4.7 and 2.5 degrees, because Rz makes both nodes
+high-impedance. Removing every capacitor on cm instead gave back 3.3 degrees, and the m5 trunk of
+cm crossed the plates of C1 and C2 on its way (10 fF to o1 and 3.4 fF to o3). Cz now sits in a row
+of its own under its trunk, the Cm rows come before C2 and C1, and nb runs between the vx and v2
+tracks. The
+extracted local loop at 1 nF and 0.45 V rose to 56.4 degrees at ss_cold and 55.0 degrees at fs_hot
+(from 52.2 and 49.4), with DRC and LVS clean (``signoff run signoff/core.toml``).

@@ -34,30 +34,30 @@ real-number model, fitted on the extracted core at each corner by the `model` be
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Phase margin, 1 to 10 nF, 0.2 to 0.7 V | at least 45 deg | 64.2 deg | ff_hot, 10 nF, 0.2 V |
-| Unity-gain bandwidth, 10 nF | at least 80 kHz | 181 kHz | ss_cold, 0.7 V |
+| Phase margin, 1 to 10 nF, 0.2 to 0.7 V | at least 45 deg | 60.8 deg | ff_hot, 10 nF, 0.2 V |
+| Unity-gain bandwidth, 10 nF | at least 80 kHz | 185 kHz | ss_cold, 0.7 V |
 | 1 % settling of 200 mV into 10 nF | at most 25 us | 19.1 us | ss_cold |
 | Static error from the best-fit line, 1.7 V | at most 0.5 mV | 0.017 mV | fs_hot |
-| Offset sigma, 30 samples | at most 3 mV | 1.37 mV | tt |
+| Offset sigma, 30 samples | at most 3 mV | 2.07 mV | tt |
 | Quiescent power | at most 1.05 mW | 0.283 mW | tt |
-| Kickback recovery, 10 nF (function_tt) | at most 4.5 us | 2.61 us | tt |
-| Kickback recovery, 10 nF (function) | at most 4.5 us | 3.06 us | ss_cold |
-| Ringing 20 to 25 us after a 10 mV step | at most 0.1 mV | under 1e-5 mV | all |
+| Kickback recovery, 10 nF (function_tt) | at most 4.5 us | 2.76 us | tt |
+| Kickback recovery, 10 nF (function) | at most 4.5 us | 3.20 us | ss_cold |
+| Ringing 20 to 25 us after a 10 mV step | at most 0.1 mV | under 2e-5 mV | all |
 | Ready after a 2 us or 1 ms supply ramp | at most 50 us | 26.4 us | ss_cold, 2 us |
-| Model's 1 % settling time against the transistors' (model) | at most 15 % | 4.7 % | fs_hot |
-| Model's kickback recovery, 10 nF (model, project row) | at most 4.5 us | 1.68 us | ss_cold |
-| Local loop margin, 1 to 10 nF, 0.2 to 0.7 V (project row) | at least 45 deg | 49.4 deg | fs_hot, 1 nF |
-| PSRR at 1 kHz (project row) | at least 60 dB | 68.3 dB | ss_cold, fs_hot |
+| Model's 1 % settling time against the transistors' (model) | at most 15 % | 5.0 % | fs_hot |
+| Model's kickback recovery, 10 nF (model, project row) | at most 4.5 us | 2.46 us | tt |
+| Local loop margin, 1 to 10 nF, 0.2 to 0.7 V (project row) | at least 45 deg | 55.0 deg | fs_hot, 1 nF |
+| PSRR at 1 kHz (project row) | at least 60 dB | 68.1 dB | ss_cold, fs_hot |
 | Full-range step at 1 nF, 1 % settling (project row) | at most 25 us | 11.9 us | ss_cold |
-| Ready after a supply ramp at 1 nF (project row) | at most 50 us | 15.3 us | ss_cold |
-| Static error, 30 samples at fs_hot (project row) | at most 0.5 mV | 0.131 mV | fs_hot |
-| Offset sigma at 0.2 and 0.7 V (project row) | at most 3 mV | 1.53 mV | ss_cold, 0.7 V |
-| Phase margin, 30 samples (project row) | at least 45 deg | 62.2 deg | ff_hot, 10 nF |
+| Ready after a supply ramp at 1 nF (project row) | at most 50 us | 15.4 us | ss_cold |
+| Static error, 30 samples at fs_hot (project row) | at most 0.5 mV | 0.174 mV | fs_hot |
+| Offset sigma at 0.2 and 0.7 V (project row) | at most 3 mV | 2.25 mV | ss_cold, 0.7 V |
+| Phase margin, 30 samples (project row) | at least 45 deg | 57.4 deg | ff_hot, 10 nF |
 | Full-range step at 10 nF, 1 % settling (project row) | at most 25 us | 27.3 us, missed | ss_cold |
 | Overshoot of the full-range steps, 1 and 10 nF (project row) | at most 10 % | 29.1 %, missed | ss_cold, 10 nF, rising edge |
 | Output stage quiescent current at tt (project row) | 160 to 240 uA | 91.8 uA, missed | tt |
-| Kickback recovery, 1 and 3.3 nF (project row) | at most 4.5 us | not recovered, missed | tt, ss_cold, fs_hot at 1 nF |
-| Kickback rebound, 1 to 10 nF (project row) | at most 25 % | 90.5 %, missed | ff_hot, 1 nF |
+| Kickback recovery, 1 and 3.3 nF (project row) | at most 4.5 us | not recovered, missed | tt and ss_cold at 1 nF |
+| Kickback rebound, 1 to 10 nF (project row) | at most 25 % | 97.2 %, missed | fs_hot, 1 nF |
 | Output noise at 10 kHz (stretch) | at most 200 nV/rtHz | 159 nV/rtHz | fs_hot |
 | Slew rate into 10 nF (stretch) | at least 0.15 V/us | 0.037 V/us, missed | ss_cold |
 
@@ -76,8 +76,8 @@ it.
 | Fault | Slip | Caught by |
 |---|---|---|
 | fault_c1_to_vss | C1's bottom plate on vss | psrr (49.9 dB at ss_cold) |
-| fault_rz_tenth | Rz drawn at a tenth of its length | phase_margin (-12.8 deg at ff_hot) |
-| fault_plain_miller | Cm's top plate on o1 (plain Miller) | model_recover, a model figure (7.04 us at ss_cold) |
+| fault_rz_tenth | Rz drawn at a tenth of its length | phase_margin (-15.4 deg at ff_hot) |
+| fault_plain_miller | Cm's top plate on o1 (plain Miller) | model_recover, a model figure (7.34 us at ss_cold) |
 | fault_mirror_reversed | the 2:3 mirror of stage 2 wired 3:2 | LVS in signoff/core.toml; no simulated row fails (see the pending list) |
 
 ## Model
