@@ -127,12 +127,17 @@ buffer. Quiescent power is 0.283 mW at tt (extraction), against a limit of 1.05 
 own current is held by the project row output_quiescent (160 to 240 uA at tt, from a transient),
 which is not met and stands in the pending list. The quiescent bench reads 91.8, 65.8, 126 and
 109 uA at tt, ss_cold, ff_hot and fs_hot on the extraction, and over 30 fixed-seed mismatch samples
-86.1 to 105 uA at tt (sigma 4.9 uA), 59.9 to 78.1 uA at ss_cold, 121 to 140 uA at ff_hot and 104 to
-121 uA at fs_hot (``signoff sim`` of the quiescent bench with 30 samples at each corner, on a copy of
+79.1 to 101 uA at tt (sigma 5.6 uA), 54.2 to 73.7 uA at ss_cold, 112 to 137 uA at ff_hot and 96.0 to
+118 uA at fs_hot (``signoff sim`` of the quiescent bench with 30 samples at each corner, on a copy of
 the configuration that adds a stretch row for the spread).
 
 Results
 -------
+
+The figures below come from ``signoff run signoff/refbuf.toml`` on the extracted core. The ringing
+comes from ``signoff sim signoff/refbuf.toml ring kickback power --corner tt,ss_cold,ff_hot,fs_hot``
+on the same drawing. The kickback rows at 1 and 3.3 nF and the rebound are read from the kickback
+runs, because signoff gives those rows no value while a 1 nF packet stays open.
 
 .. list-table::
    :header-rows: 1
@@ -145,22 +150,22 @@ Results
      - fs_hot
    * - Phase margin, worst of 1, 3.3, 10 nF and 0.2, 0.45, 0.7 V
      - at least 45 deg
-     - 68.6
-     - 73.3
-     - 64.2
-     - 69.6
+     - 65.8
+     - 71.3
+     - 60.8
+     - 67.1
    * - Gain margin of the loop, worst
      - printed
-     - 12.3 dB
-     - 14.5 dB
-     - 10.4 dB
      - 11.7 dB
+     - 14.1 dB
+     - 9.8 dB
+     - 11.2 dB
    * - Unity-gain bandwidth at 10 nF, worst reference level
      - at least 80 kHz
-     - 223 kHz
-     - 181 kHz
-     - 268 kHz
-     - 202 kHz
+     - 230 kHz
+     - 185 kHz
+     - 277 kHz
+     - 208 kHz
    * - 1 % settling of a 200 mV step into 10 nF
      - at most 25 us
      - 13.4 us
@@ -175,16 +180,16 @@ Results
      - 0.017 mV
    * - Kickback recovery to 0.25 mV, 10 nF
      - at most 4.5 us
-     - 2.61 us
-     - 3.06 us
-     - 2.25 us
-     - 2.58 us
-   * - Ringing 20 to 25 us after a 10 mV step
+     - 2.76 us
+     - 3.20 us
+     - 2.42 us
+     - 2.78 us
+   * - Ringing 20 to 25 us after a 10 mV step, worst of 1, 3.3, 10 nF and three levels
      - at most 0.1 mV
-     - under 1e-6 mV
-     - under 1e-5 mV
-     - under 1e-6 mV
-     - under 1e-6 mV
+     - 2.1e-6 mV
+     - 1.5e-5 mV
+     - 9e-7 mV
+     - 2.3e-6 mV
    * - Ready after a 2 us or 1 ms supply ramp, 10 nF
      - at most 50 us
      - 18.8 us
@@ -193,28 +198,28 @@ Results
      - 18.4 us
    * - Local loop margin, 1 to 10 nF, three levels (project row)
      - at least 45 deg
+     - 59.7
+     - 56.3
+     - 61.2
      - 55.0
-     - 52.0
-     - 56.1
-     - 49.4
    * - PSRR at 1 kHz, 10 nF (project row)
      - at least 60 dB
-     - 71.0 dB
-     - 68.3 dB
-     - 72.5 dB
-     - 68.3 dB
+     - 70.8 dB
+     - 68.2 dB
+     - 72.3 dB
+     - 68.1 dB
    * - PSRR at 100 kHz, 10 nF
      - printed
-     - 32.1 dB
-     - 29.8 dB
-     - 33.9 dB
-     - 29.5 dB
+     - 31.9 dB
+     - 29.6 dB
+     - 33.7 dB
+     - 29.3 dB
    * - 1 % settling of the 0.2 to 0.7 V steps, 1 nF (project row)
      - at most 25 us
-     - 6.7 us
+     - 6.8 us
      - 11.9 us
-     - 4.2 us
-     - 6.3 us
+     - 4.6 us
+     - 6.4 us
    * - 1 % settling of the 0.2 to 0.7 V steps, 10 nF (project row)
      - at most 25 us
      - 19.3 us
@@ -223,10 +228,10 @@ Results
      - 18.9 us
    * - Overshoot of the 0.2 to 0.7 V steps, worst of 1 and 10 nF (project row)
      - at most 10 %
-     - 27.3 %, missed
+     - 27.4 %, missed
      - 29.1 %, missed
-     - 23.8 %, missed
-     - 23.6 %, missed
+     - 23.9 %, missed
+     - 23.7 %, missed
    * - Output stage quiescent current (project row, tt alone)
      - 160 to 240 uA
      - 91.8 uA, missed
@@ -236,39 +241,39 @@ Results
    * - Ready after a supply ramp, 1 nF, three levels (project row)
      - at most 50 us
      - 10.0 us
-     - 15.3 us
+     - 15.4 us
      - 7.6 us
      - 9.9 us
    * - Kickback recovery, 1 nF (project row)
      - at most 4.5 us
      - not recovered
      - not recovered
-     - 3.70 us
-     - not recovered
+     - 3.48 us
+     - 4.97 us, missed
    * - Kickback recovery, 3.3 nF (project row)
      - at most 4.5 us
-     - 2.13 us
-     - 3.40 us
-     - 1.59 us
+     - 2.09 us
+     - 3.20 us
+     - 1.63 us
      - 2.02 us
    * - Kickback rebound, worst of 1, 3.3, 10 nF (project row)
      - at most 25 %
-     - 54.4 %
-     - 74.9 %
-     - 90.5 %
-     - 46.6 %
+     - 51.8 %, missed
+     - 69.6 %, missed
+     - 77.1 %, missed
+     - 97.2 %, missed
    * - Model's 1 % settling time against the transistors', 200 mV step, 10 nF (model)
      - at most 15 %
-     - 3.8 %
-     - 0.8 %
-     - 3.2 %
-     - 4.7 %
+     - 4.1 %
+     - 0.7 %
+     - 3.5 %
+     - 5.0 %
    * - Model's kickback recovery, last of ten packets, 10 nF (model, project row)
      - at most 4.5 us
-     - 1.48 us
-     - 1.68 us
-     - 1.30 us
-     - 1.51 us
+     - 2.46 us
+     - 1.74 us
+     - 2.19 us
+     - 1.58 us
    * - Output noise at 10 kHz (stretch)
      - at most 200 nV/rtHz
      - 142
@@ -282,10 +287,12 @@ Results
      - 0.066
      - 0.052
 
-Offset sigma is 1.37 mV over 30 fixed-seed mismatch samples at tt (limit 3 mV). Quiescent power is
+Offset sigma is 2.07 mV over 30 fixed-seed mismatch samples at tt (limit 3 mV). Quiescent power is
 0.283 mW at tt (limit 1.05 mW). At 1 nF the kickback packets of one sign are not back within 0.25 mV
-before the next packet at tt, ss_cold and fs_hot (0.34, 1.15 and 0.32 mV left), so recovery has no
-value there.
+before the next packet at tt and ss_cold (0.28 and 1.11 mV left), so recovery has no value there. At
+fs_hot they are back after 4.97 us, which misses the limit. The output stage's quiescent current at
+ss_cold, ff_hot and fs_hot comes from the quiescent run in Current split, because the project row
+names tt alone.
 
 Loop dynamics per corner
 ------------------------
@@ -311,30 +318,29 @@ gives the crossover and the margin at the level with the least margin.
      - Crossover, 10 nF
      - Margin, 10 nF
    * - tt
-     - 4.40 MHz
-     - 55.0 deg (0.45 V)
-     - 482 kHz
-     - 64.4 deg (0.2 V)
+     - 4.02 MHz
+     - 59.7 deg (0.45 V)
+     - 453 kHz
+     - 62.6 deg (0.2 V)
    * - ss_cold
-     - 3.88 MHz
-     - 52.0 deg (0.2 V)
-     - 416 kHz
-     - 63.3 deg (0.7 V)
+     - 3.61 MHz
+     - 56.3 deg (0.2 V)
+     - 395 kHz
+     - 61.8 deg (0.7 V)
    * - ff_hot
-     - 5.02 MHz
-     - 56.1 deg (0.45 V)
-     - 559 kHz
-     - 65.6 deg (0.2 V)
+     - 4.53 MHz
+     - 61.2 deg (0.45 V)
+     - 520 kHz
+     - 63.3 deg (0.2 V)
    * - fs_hot
-     - 4.47 MHz
-     - 49.4 deg (0.45 V)
-     - 482 kHz
-     - 65.5 deg (0.2 V)
+     - 4.08 MHz
+     - 55.0 deg (0.45 V)
+     - 450 kHz
+     - 63.6 deg (0.2 V)
 
-Extraction, from ``signoff sim signoff/refbuf.toml lfl --corner tt,ss_cold,ff_hot,fs_hot --at
-cload=1n,10n --at vref=0.2,0.45,0.7 --samples 0``. The crossover falls about nine times from 1 to 10 nF.
-At 10 nF it sits 2.1 to 2.3 times above the GBW at 0.45 V, and the margin is 9 to 16 degrees higher than
-at 1 nF.
+Extraction, from the lfl bench of ``signoff run signoff/refbuf.toml`` (its 1 and 10 nF points at the
+three levels). The crossover falls about nine times from 1 to 10 nF. At 10 nF it sits 1.9 to 2.1 times
+above the GBW at 0.45 V, and the margin is 2 to 9 degrees higher than at 1 nF.
 
 Non-dominant poles
 ~~~~~~~~~~~~~~~~~~
@@ -435,10 +441,10 @@ poles, P1 and P2 overstate the phase lag at the 1 nF crossover by about 20 degre
 budget that margin. With the overlap and junction capacitances added to Cpb and the simulator's Rz, P2 moves
 to 7.2 to 9.9 MHz.
 
-P3 and the pair sit 4.5 to 6.6 times above the local loop's crossover at 1 nF. P3 is closest to the
-crossover at fs_hot and ss_cold (4.5 and 4.6 times), the two corners with the least local margin. On the
-extracted core Gma reads about 8 % lower, which moves P3 to 16.3 to 30.5 MHz (the same AC run without
-``--schematic``).
+P3 and the pair sit 4.9 to 7.3 times above the extracted local loop's crossover at 1 nF. They are
+closest to it at ss_cold and fs_hot (4.9 and 5.0 times), the two corners with the least local margin. On
+the extracted core Gma reads 7 to 8 % lower, which moves P3 to 16.4 to 30.6 MHz (the same AC run without
+``--schematic``, on the current drawing).
 
 Outer loop
 ~~~~~~~~~~
@@ -458,35 +464,35 @@ Each figure is the lowest of the three levels, and the level named is where that
    * - tt
      - 192 kHz (0.7 V)
      - 87.9 deg (0.2 V)
-     - 20.8 dB (0.2 V)
-     - 223 kHz (0.7 V)
-     - 68.6 deg (0.2 V)
-     - 12.3 dB (0.2 V)
+     - 20.5 dB (0.2 V)
+     - 230 kHz (0.7 V)
+     - 65.8 deg (0.2 V)
+     - 11.7 dB (0.2 V)
    * - ss_cold
      - 154 kHz (0.7 V)
      - 90.3 deg (0.2 V)
-     - 23.6 dB (0.2 V)
-     - 181 kHz (0.7 V)
-     - 73.3 deg (0.2 V)
-     - 14.5 dB (0.2 V)
+     - 23.3 dB (0.2 V)
+     - 185 kHz (0.7 V)
+     - 71.3 deg (0.2 V)
+     - 14.1 dB (0.2 V)
    * - ff_hot
-     - 235 kHz (0.7 V)
-     - 84.9 deg (0.2 V)
-     - 18.1 dB (0.2 V)
-     - 268 kHz (0.7 V)
-     - 64.2 deg (0.2 V)
-     - 10.4 dB (0.2 V)
+     - 236 kHz (0.7 V)
+     - 84.8 deg (0.2 V)
+     - 17.8 dB (0.2 V)
+     - 277 kHz (0.7 V)
+     - 60.8 deg (0.2 V)
+     - 9.8 dB (0.2 V)
    * - fs_hot
      - 178 kHz (0.2 V)
      - 86.9 deg (0.2 V)
-     - 19.7 dB (0.2 V)
-     - 202 kHz (0.2 V)
-     - 69.6 deg (0.45 V)
-     - 11.7 dB (0.45 V)
+     - 19.3 dB (0.2 V)
+     - 208 kHz (0.2 V)
+     - 67.1 deg (0.45 V)
+     - 11.2 dB (0.45 V)
 
-Extraction, from ``signoff sim signoff/refbuf.toml loop --corner tt,ss_cold,ff_hot,fs_hot --at
-cload=1n,10n --at vref=0.2,0.45,0.7 --samples 0``. The phase margin is lowest at 10 nF, at 0.2 V except at
-fs_hot, and ff_hot is the worst corner for both margins at either load.
+Extraction, from the loop bench of ``signoff run signoff/refbuf.toml`` (its 1 and 10 nF points at the
+three levels). The phase margin is lowest at 10 nF, at 0.2 V except at fs_hot, and ff_hot is the worst
+corner for both margins at either load.
 
 Figures of merit
 ~~~~~~~~~~~~~~~~
@@ -505,28 +511,28 @@ quiescent power from the power bench at the corner's supply.
      - FOM_S (MHz pF/mW)
      - FOM_L ((V/us) pF/mW)
    * - tt
-     - 225 kHz
+     - 232 kHz
      - 0.052 V/us
      - 0.283 mW
-     - 7,960
+     - 8,200
      - 1,830
    * - ss_cold
-     - 185 kHz
+     - 190 kHz
      - 0.037 V/us
      - 0.189 mW
-     - 9,800
+     - 10,050
      - 1,970
    * - ff_hot
-     - 269 kHz
+     - 278 kHz
      - 0.066 V/us
      - 0.411 mW
-     - 6,540
+     - 6,770
      - 1,610
    * - fs_hot
-     - 211 kHz
+     - 217 kHz
      - 0.052 V/us
      - 0.311 mW
-     - 6,770
+     - 6,970
      - 1,660
    * - Paper, Table V, 10 nF
      -
@@ -535,20 +541,22 @@ quiescent power from the power bench at the corner's supply.
      - 73,611
      - 20,833
 
-Extraction, from the loop run above, ``signoff sim signoff/refbuf.toml slew --corner
-tt,ss_cold,ff_hot,fs_hot --at cload=10n --samples 0`` and the same command for the power bench. The
-quiescent-power row names tt alone, so ``--corner`` runs the power bench at the other three corners.
+Extraction. GBW comes from the loop run above and SR from the slew bench of ``signoff run
+signoff/refbuf.toml`` at 10 nF. P comes from ``signoff sim signoff/refbuf.toml ring kickback power
+--corner tt,ss_cold,ff_hot,fs_hot``, because the quiescent-power row names tt alone and ``--corner``
+runs the power bench at the other three corners.
 
-FOM_S is 7.5 to 11 times below the paper's and FOM_L 10.6 to 13 times. At tt the buffer draws about twice
+FOM_S is 7.3 to 11 times below the paper's and FOM_L 10.6 to 13 times. At tt the buffer draws about twice
 the paper's 144 uW. Its GBW is under a quarter of the paper's (above 0.95 MHz by its title), for the
 reasons given in From 0.35 um to SKY130. The rising edge is limited by the class-A output. The falling edge
-of the same slew run, timed by the same 20 to 80 % rule, is 3.1 to 4.1 times faster. When you compare slew
+of the same slew run, timed by the same 20 to 80 % rule, is 3.0 to 4.1 times faster. When you compare slew
 rates with the paper, note that its way of combining the two edges was not checked here.
 
 Mismatch
 --------
 
-Every mismatch figure uses 30 fixed-seed samples.
+Every mismatch figure uses 30 fixed-seed samples on the extracted core, from ``signoff run
+signoff/refbuf.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -560,27 +568,27 @@ Every mismatch figure uses 30 fixed-seed samples.
    * - Offset sigma at 0.45 V
      - tt
      - at most 3 mV
-     - 1.37 mV
+     - 2.07 mV
    * - Offset sigma at 0.2 and 0.7 V
      - tt
      - at most 3 mV
-     - 1.37 and 1.38 mV
+     - 2.06 and 2.08 mV
    * - Offset sigma at 0.2 and 0.7 V
      - ss_cold
      - at most 3 mV
-     - 1.49 and 1.53 mV
+     - 2.18 and 2.25 mV
    * - Offset sigma at 0.2 and 0.7 V
      - fs_hot
      - at most 3 mV
-     - 1.39 and 1.34 mV
+     - 2.12 and 2.07 mV
    * - Static error, every sample
      - fs_hot, 1.7 V
      - at most 0.5 mV
-     - 0.131 mV worst
+     - 0.174 mV worst
    * - Phase margin, every sample
      - ff_hot, 10 nF, 0.7 V
      - at least 45 deg
-     - 62.2 deg worst
+     - 57.4 deg worst
 
 Headroom
 --------
@@ -621,11 +629,12 @@ Crossings
 ---------
 
 The loop, local-loop, kickback and start-up benches were run once, outside CI, at the crossings of
-the specification's ranges, on the extracted core with the bias from its schematic. The run used
-``signoff sim`` on a copy of the configuration that adds five corners: ss at 1.7 V and 85 C; ff at
-1.7 V and 85 C; ff at 1.7 V and -40 C with high passives; ss at 1.9 V and 85 C with low passives;
-sf at 1.7 V and -40 C. Loop figures are the worst of vref 0.2 and 0.7 V, and start-up is the 2 us
-ramp (every 1 ms ramp is ready at its end).
+the specification's ranges, on the extracted core of the current drawing with the bias from its
+schematic. The runs used ``signoff sim`` on a copy of the configuration that adds five corners: ss at
+1.7 V and 85 C; ff at 1.7 V and 85 C; ff at 1.7 V and -40 C with high passives; ss at 1.9 V and 85 C
+with low passives; sf at 1.7 V and -40 C. The loop and local-loop benches ran at 1 and 10 nF with vref
+at 0.2 and 0.7 V, and their figures are the worst of the two levels. The kickback bench ran at 1 and
+10 nF. Start-up is the 2 us ramp, and every 1 ms ramp is ready at its end.
 
 .. list-table::
    :header-rows: 1
@@ -637,37 +646,37 @@ ramp (every 1 ms ramp is ready at its end).
      - ss, 1.9 V, 85 C, low
      - sf, 1.7 V, -40 C
    * - Phase margin, 10 nF
-     - 63.2 deg
-     - 69.0 deg
-     - 76.1 deg
-     - 56.4 deg
-     - 67.5 deg
+     - 59.8 deg
+     - 66.6 deg
+     - 74.6 deg
+     - 51.8 deg
+     - 64.5 deg
    * - Unity-gain bandwidth, 10 nF
-     - 239 kHz
-     - 204 kHz
-     - 160 kHz
-     - 318 kHz
-     - 226 kHz
+     - 246 kHz
+     - 209 kHz
+     - 164 kHz
+     - 328 kHz
+     - 233 kHz
    * - Local loop margin, 1 nF
-     - 54.2 deg
-     - 50.5 deg
-     - 50.0 deg
-     - 60.0 deg
-     - 57.7 deg
+     - 58.7 deg
+     - 56.0 deg
+     - 55.0 deg
+     - 64.0 deg
+     - 61.3 deg
    * - Kickback recovery, 10 nF
-     - 2.71 us
-     - 2.59 us
-     - 2.98 us
-     - 2.31 us
-     - 2.75 us
+     - 2.85 us
+     - 2.82 us
+     - 3.18 us
+     - 2.44 us
+     - 2.88 us
    * - Kickback recovery, 1 nF
-     - 4.88 us
+     - 4.65 us, missed
      - not recovered
      - not recovered
-     - 3.33 us
+     - 3.14 us
      - not recovered
    * - Ready after a 2 us ramp, 10 nF and 1 nF
-     - 21.5 and 9.7 us
+     - 21.6 and 9.8 us
      - 18.5 and 9.7 us
      - 22.2 and 14.3 us
      - 16.6 and 7.6 us
@@ -685,12 +694,52 @@ rerun on the extraction.
 Simulator tolerance
 -------------------
 
-All runs use reltol = 1e-5. The sub-millivolt benches were run once more at reltol = 1e-6, at tt, with
-``signoff sim`` on a copy of the configuration. Kickback recovery, dip, residual and rebound at 1, 3.3
-and 10 nF moved by 1.4 % or less (run twice in this issue, the second time on the final sizes),
-linearity and offset did not move, and the ringing stayed at the numerical floor (under 2e-7 mV)
-at both settings. The null runs (kickback with no packet, ring with no
-step) are project tests that CI runs.
+All runs use reltol = 1e-5. The sub-millivolt benches were run once more at tt with reltol = 1e-6, by
+``signoff sim`` of the kickback, linearity and slew benches at 1, 3.3 and 10 nF on a copy of the
+configuration that changes only the tolerance. Both runs are on the extracted core of the current
+drawing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - reltol = 1e-5
+     - reltol = 1e-6
+     - Largest change
+   * - Kickback recovery, 3.3 and 10 nF
+     - 2.091 and 2.764 us
+     - 2.085 and 2.764 us
+     - 0.30 % (3.3 nF)
+   * - Kickback dip, 1, 3.3 and 10 nF
+     - 23.38, 5.653 and 1.950 mV
+     - 23.44, 5.651 and 1.949 mV
+     - 0.24 % (1 nF)
+   * - Residual before the next packet, 1, 3.3 and 10 nF
+     - 0.278, 0.0163 and 0.0432 mV
+     - 0.279, 0.0161 and 0.0430 mV
+     - 1.4 % (3.3 nF)
+   * - Kickback rebound, 1, 3.3 and 10 nF
+     - 24.27, 51.76 and 51.05 %
+     - 24.26, 51.48 and 51.03 %
+     - 0.53 % (3.3 nF)
+   * - Static error from the best-fit line, 1.7 V
+     - 0.000326 mV
+     - 0.000326 mV
+     - 0.003 %
+   * - Slew rate, 1, 3.3 and 10 nF
+     - 0.134, 0.104 and 0.0517 V/us
+     - 0.134, 0.104 and 0.0517 V/us
+     - 0.001 %
+   * - Overshoot of the 0.2 to 0.7 V steps, 1, 3.3 and 10 nF
+     - 0.839, 20.60 and 27.39 %
+     - 0.846, 20.60 and 27.39 %
+     - 0.83 % (1 nF)
+
+The 1 nF packets are not recovered at either setting, so that recovery has no value in either run.
+Every other figure moved by 1.4 % or less. Offset and ringing were not rerun on this drawing. On the
+previous drawing neither moved between the two settings, and the ringing stayed at the numerical
+floor (under 2e-7 mV). The null runs (kickback with no packet, ring with no step) are project tests
+that CI runs.
 
 Plots
 -----
@@ -745,10 +794,10 @@ In small signal the model's outer loop gain is::
 
 This is equation (9) of the paper (Section IV-B), with GBW = Gm1/Cm and the complex pair set by the
 local loop's unity-gain frequency wu and K, plus two parts that this core needs. The active zero
-leaves a pole-zero doublet in the local loop (near 100 and 320 kHz at tt), well below P1, so the
-local loop's margin at 10 nF comes mostly from the doublet and K = P1/wu reads about 16. The input
-path outside the local loop holds a lead and a double pole near 2.8 MHz, which the outer loop sees
-and the local loop does not. wu scales as 1/CL, as in the paper's equation (7), because the model
+leaves a pole-zero doublet in the local loop (near 90 and 320 kHz at tt), well below P1, so the
+local loop's margin at 10 nF comes mostly from the doublet and K = P1/wu reads 16 to 20 (model fit).
+The input path outside the local loop holds a lead and a double pole near 2.8 MHz, which the outer
+loop sees and the local loop does not. wu scales as 1/CL, as in the paper's equation (7), because the model
 keeps the loop transconductance and takes the load from ``cload``. The dominant pole lies below 1 Hz
 (more than 120 dB of DC gain), so the model takes it at DC: it has no static error and no offset.
 
@@ -763,7 +812,7 @@ In large signal the model works with the drive d, the fall of o1 below its level
   edges are limited by M16 and falling edges are not.
 - The doublet's slow state stays within the range over which M15 responds, because stage 2
   saturates there. Without this hold, the model settled 1.4 to 1.7 times slower than the transistors
-  at tt (a prototype of these equations, outside the project).
+  at tt (a prototype of these equations, outside the project, against the previous drawing).
 
 Fit
 ~~~
@@ -817,50 +866,50 @@ holds one parameter set a corner, written by ``make model-params`` from the extr
      - 215 kHz
      - 167 kHz
    * - lfl_ugb_hz
-     - 500 kHz
-     - 433 kHz
-     - 585 kHz
-     - 505 kHz
+     - 468 kHz
+     - 411 kHz
+     - 541 kHz
+     - 470 kHz
    * - lfl_k
-     - 16.5
-     - 15.6
-     - 16.5
-     - 13.9
+     - 19.3
+     - 17.5
+     - 19.9
+     - 16.3
    * - doublet_pole_hz, doublet_zero_hz
-     - 100, 318 kHz
-     - 71, 265 kHz
-     - 146, 394 kHz
-     - 107, 305 kHz
+     - 90, 323 kHz
+     - 65, 267 kHz
+     - 130, 404 kHz
+     - 96, 311 kHz
    * - input_zero_hz, input_pole_hz, input_lag_hz
-     - 200 kHz, 252 kHz, 2.80 MHz
-     - 159 kHz, 194 kHz, 3.44 MHz
-     - 290 kHz, 398 kHz, 2.39 MHz
-     - 203 kHz, 267 kHz, 2.26 MHz
+     - 205 kHz, 258 kHz, 2.81 MHz
+     - 159 kHz, 193 kHz, 3.44 MHz
+     - 304 kHz, 421 kHz, 2.38 MHz
+     - 208 kHz, 274 kHz, 2.27 MHz
    * - cm_ratio
-     - 2.42
-     - 2.42
-     - 2.42
-     - 2.42
+     - 2.43
+     - 2.43
+     - 2.43
+     - 2.43
    * - iq, v_source
      - 99 uA, 0.49 V
      - 71 uA, 0.37 V
-     - 136 uA, 0.61 V
+     - 135 uA, 0.61 V
      - 110 uA, 0.54 V
    * - i_sink_max
      - 3.9 mA
-     - 3.9 mA
-     - 5.6 mA
+     - 4.0 mA
+     - 5.5 mA
      - 4.3 mA
    * - drive_min, drive_collapse, drive_max
-     - -0.24, 0.40, 0.65 V
-     - -0.23, 0.16, 0.51 V
-     - -0.20, 0.58, 0.76 V
-     - -0.19, 0.43, 0.64 V
+     - -0.23, 0.40, 0.65 V
+     - -0.22, 0.16, 0.51 V
+     - -0.19, 0.58, 0.76 V
+     - -0.18, 0.43, 0.64 V
    * - slew_up, slew_collapsed, slew_down
-     - 0.34, 0.074, 0.75 V/us
+     - 0.34, 0.074, 0.74 V/us
      - 0.27, 0.050, 0.57 V/us
-     - 0.48, 0.100, 0.86 V/us
-     - 0.38, 0.088, 0.68 V/us
+     - 0.48, 0.100, 0.85 V/us
+     - 0.38, 0.088, 0.66 V/us
 
 Agreement
 ~~~~~~~~~
@@ -879,38 +928,39 @@ extracted core, the model from its fit at the same corner.
      - Error
      - Model's kickback recovery
    * - tt
-     - 13.44 us
-     - 12.93 us
-     - 3.8 %
-     - 1.48 us
+     - 13.43 us
+     - 12.88 us
+     - 4.1 %
+     - 2.46 us
    * - ss_cold
-     - 19.08 us
-     - 18.92 us
-     - 0.8 %
-     - 1.68 us
+     - 19.07 us
+     - 18.94 us
+     - 0.7 %
+     - 1.74 us
    * - ff_hot
-     - 10.23 us
-     - 9.91 us
-     - 3.2 %
-     - 1.30 us
+     - 10.20 us
+     - 9.84 us
+     - 3.5 %
+     - 2.19 us
    * - fs_hot
-     - 13.18 us
-     - 12.56 us
-     - 4.7 %
-     - 1.51 us
+     - 13.17 us
+     - 12.51 us
+     - 5.0 %
+     - 1.58 us
 
 The model's kickback recovery is the time after the last of ten 20 pC packets until vout stays
 within 0.25 mV, with 50 us left after that packet so that a slow recovery is timed rather than left
-open. It is held to 4.5 us by a project row, which the plain-Miller fault fails (5.2 to 7.0 us).
+open. It is held to 4.5 us by a project row, which the plain-Miller fault fails (6.5 to 7.3 us).
 
 Kickback record
 ~~~~~~~~~~~~~~~
 
 ``make kickback-record`` runs the model for 2,000 packets at every corner and writes the summary in
 the Kickback record page (doc/kickback_record.rst). Every packet is back within 0.25 mV before the
-next one at every corner (model). The worst recovery is 2.01 us at ff_hot, the worst residual before
-a packet 0.019 mV, and the level held between packets drifts by a few nanovolts over the 10 ms
+next one at every corner (model). The worst recovery is 2.92 us at ss_cold, the worst residual before
+a packet 0.029 mV (tt), and the level held between packets drifts by 8 nV or less over the 10 ms
 record. At tt the first ten packets are compared with the kickback bench on the extracted core.
+The record was rerun on the parameter sets fitted on the current drawing.
 
 .. list-table::
    :header-rows: 1
@@ -919,17 +969,17 @@ record. At tt the first ten packets are compared with the kickback bench on the 
      - Transistors (extraction)
      - Model
    * - Recovery, packets that draw charge
-     - 2.61 us
-     - 1.58 us
+     - 2.77 us
+     - 2.62 us
    * - Recovery, packets that return charge
-     - 1.54 us
-     - 1.48 us
+     - 2.52 us
+     - 2.46 us
    * - Dip
-     - 1.92 to 1.95 mV
-     - 1.87 to 1.90 mV
+     - 1.91 to 1.95 mV
+     - 1.86 to 1.90 mV
    * - Residual before the next packet
-     - -0.030 and +0.019 mV
-     - -0.019 and +0.016 mV
+     - -0.043 and +0.031 mV
+     - -0.029 and +0.027 mV
 
 
 Using the model
@@ -954,9 +1004,12 @@ parameter is out of range or ``step_ns`` is too coarse for the load.
 
 The model holds no supply, so it gives no PSRR, noise, offset, mismatch or start-up, and it does not
 move with temperature inside a corner: take the parameter set of the corner instead. It was
-compared with the transistors at 10 nF only. After a packet its ringing is about three quarters of
-the transistors' at tt, so after a packet that draws charge its recovery reads 1.58 us against
-2.61 us, because its second swing (0.24 mV against 0.33 mV) ends just inside the 0.25 mV band.
+compared with the transistors at 10 nF only. After a packet that draws charge its ringing is about
+four fifths of the transistors' at tt (second swing 0.30 mV against 0.38 mV, from the model and
+kickback benches of ``signoff run signoff/refbuf.toml``). Both second swings leave the 0.25 mV band,
+so both recoveries end with that swing, and in the kickback record the model's reads 2.62 us against
+the transistors' 2.77 us. After a packet that returns charge the two ring alike (2.46 us against
+2.52 us).
 
 Layout
 ------
@@ -964,15 +1017,22 @@ Layout
 .. image:: core_layout.png
 
 ``make layout`` runs layout/core.tcl in Magic and writes build/layout/core.gds; ``make layout-png``
-redraws the picture above from it (layout/core_png.py). The core takes 60,746 um2. The input pair
+redraws the picture above from it (layout/core_png.py). The core takes 67,273 um2. The input pair
 is two rows of 12/12 units in common centroid (D A B B A D over D B A A B D) with shorted dummies in
 its own guard ring; the sinks, the load mirror and the 2:3 mirror are interdigitated unit cells;
 every capacitor is an array of one 12 x 12 um MIM unit; Rz and the stage-1 resistors are unit
-segments in series. ``signoff run signoff/core.toml`` passes DRC (KLayout and Magic), LVS and
-extraction (2.6 pF of wiring capacitance). The drawn wiring costs the local loop about 10 degrees at 1 nF
-against the schematic, mostly on the zero network and on cm.
+segments in series. Cz sits in a capacitor row of its own under its trunk, the Cm rows come before
+C2 and C1, and the nb track runs between the vx and v2 tracks. This keeps vx away from o3, vx away
+from v2 and the cm trunk off the plates of C1 and C2, as the design failures explain in "Wiring on
+the zero network".
 
-The core takes 0.061 mm2, against a target of 0.03 mm2. The MIM arrays take most of it, and the
+``signoff run signoff/core.toml`` passes DRC (KLayout and Magic), LVS and extraction (2.6 pF of
+wiring capacitance). Its local-loop row at 1 nF and 0.45 V (extracted core, bias from its schematic)
+reads 59.7, 56.4 and 61.2 degrees at tt, ss_cold and ff_hot. The drawn core now costs the local loop
+about 5 degrees at 1 nF against the schematic: 56.4 against 61.3 degrees at ss_cold and 0.45 V, where
+the previous drawing kept 52.2 degrees.
+
+The core takes 0.067 mm2, against a target of 0.03 mm2. The MIM arrays take most of it, and the
 wiring channel between the device rows is not compacted.
 
 From 0.35 um to SKY130
@@ -982,7 +1042,7 @@ The paper's 2 V, 0.35 um design is carried over with these changes. Intrinsic ga
 lower, so the stage-1 load is cascoded (pc). Headroom at 1.7 V is short, so the input pair and every
 PMOS whose gate sets a high-impedance node are lvt, and the folding node is split by RF1 and RF2 to
 leave the pair room at 0.2 V. Cm, Cz, C1 and C2 are MIM (cap_mim_m3_1), and Rz, R1, R2, RF1, RF2 and
-the degeneration resistors are res_high_po. The paper's GBW of about 1 MHz drops to about 0.22 MHz,
+the degeneration resistors are res_high_po. The paper's GBW of about 1 MHz drops to about 0.23 MHz,
 because the local loop's poles in SKY130 sit near 10 to 20 MHz and the loop has to stay stable down
 to 1 nF. C1 and C2 are added on o1 and o3 to set the local loop's gain, which the paper's parasitics
 set.
@@ -991,9 +1051,9 @@ Open items
 ----------
 
 The list that CI prints, signoff/pending, is the authority. At the time of this run it holds the
-kickback recovery at 1 nF (tt, ss_cold and fs_hot), the kickback rebound (the output stage is not
-class AB), the output stage's quiescent current (half of its budget), the settling of the full step
-into 10 nF at ss_cold and the overshoot of that step (both from the wind-up of o1), the core's own
-local-loop row (the bias is not drawn) and the reversed-mirror fault (caught by LVS, not by a
-simulated row). The design failures record the resizings that were tried for the output stage and
-the bandwidth, and why none was kept.
+kickback recovery at 1 nF (not recovered at tt and ss_cold, 4.97 us at fs_hot), the kickback
+rebound (the output stage is not class AB), the output stage's quiescent current (half of its
+budget), the settling of the full step into 10 nF at ss_cold and the overshoot of that step (both
+from the wind-up of o1), the core's own local-loop row (the bias is not drawn) and the
+reversed-mirror fault (caught by LVS, not by a simulated row). The design failures record the
+resizings that were tried for the output stage and the bandwidth, and why none was kept.
