@@ -141,6 +141,9 @@ the 0.18 to 0.22 MHz GBW.
   at 59 % (tt) and 90 % (ss_cold) at 1 nF and 44 to 49 % at 10 nF.
 - Attempt 5: attempt 4 of the same note (output stage at 191 uA with a matched Gmf) left the ss_cold
   packets unrecovered and the rebound at 55 to 90 %.
+- Attempt 6: attempt 5 of the same note with Cm at 30 and C1 at 10 units, on the redrawn core. The
+  1 nF packets took 4.58 us at tt and 4.56 us at fs_hot and were still not recovered at ss_cold
+  (extraction of a scratch copy).
 - At the crossings (extracted core, see the datasheet) the 1 nF packets miss at ss, 1.7 V, 85 C
   (4.65 us) and are not recovered at ff, 1.7 V, 85 C, at ff, 1.7 V, -40 C with high passives and at
   sf, 1.7 V, -40 C.
@@ -216,6 +219,13 @@ of 61.3 degrees at ss_cold and an outer margin of 61.2 degrees at ff_hot and 10 
   and C1 split into two rows of 20 units, drew a layout that ``signoff extract`` took without an LVS
   error. On that extraction the 1 nF local loop kept only 40.6 degrees at ss_cold (outer margin
   56.1 degrees at ff_hot, 10 nF, every vref, four corners).
+
+- Attempt 5, on the redrawn core (see "Wiring on the zero network"), with every size kept but Cm
+  and C1: Cm at 30 units with C1 at 12, 10 or 9 units raises the unity-gain bandwidth at 10 nF to
+  0.22 to 0.34 MHz, but the outer margin at ff_hot falls to 47.3, 53.6 and 56.9 degrees while the
+  1 nF local loop falls to 57.1, 49.8 and 44.3 degrees (extraction of a scratch copy drawn with
+  these counts, every vref, four corners). Cm at 33 units with C1 at 11 gives 59.6 and 48.3 degrees
+  for 0.20 to 0.30 MHz. None of them recovers the 1 nF packets at ss_cold, so the counts were kept.
 
 The cause is one trade between offset, the pg pole and GBW. P3/GBW equals Gma/Gm1 and does not
 depend on Cm. The pg pole is gm9 over the gate area on pg. The offset that the loads add is
