@@ -219,13 +219,13 @@ of 61.3 degrees at ss_cold and an outer margin of 61.2 degrees at ff_hot and 10 
   and C1 split into two rows of 20 units, drew a layout that ``signoff extract`` took without an LVS
   error. On that extraction the 1 nF local loop kept only 40.6 degrees at ss_cold (outer margin
   56.1 degrees at ff_hot, 10 nF, every vref, four corners).
-
 - Attempt 5, on the redrawn core (see "Wiring on the zero network"), with every size kept but Cm
   and C1: Cm at 30 units with C1 at 12, 10 or 9 units raises the unity-gain bandwidth at 10 nF to
   0.22 to 0.34 MHz, but the outer margin at ff_hot falls to 47.3, 53.6 and 56.9 degrees while the
   1 nF local loop falls to 57.1, 49.8 and 44.3 degrees (extraction of a scratch copy drawn with
   these counts, every vref, four corners). Cm at 33 units with C1 at 11 gives 59.6 and 48.3 degrees
-  for 0.20 to 0.30 MHz. None of them recovers the 1 nF packets at ss_cold, so the counts were kept.
+  for 0.20 to 0.30 MHz. With C1 at 10 units the 1 nF packets at ss_cold are still not recovered
+  (attempt 6 of the kickback note), so the counts were kept.
 
 The cause is one trade between offset, the pg pole and GBW. P3/GBW equals Gma/Gm1 and does not
 depend on Cm. The pg pole is gm9 over the gate area on pg. The offset that the loads add is
