@@ -252,7 +252,7 @@ simulated directly with the kit's models.
      - Not fixed. A matched Gmf (attempt 4 of the same note) settles the full step in 13.8 us but
        overshoots more. An o1 clamp near its operating range is the remaining fix.
      - Project rows full_step (10 nF, at most 25 us) and slew_overshoot (1 and 10 nF, at most
-       10 %), both listed as pending with their figures (27.3 us at ss_cold, 23.6 to 29.1 % at
+       10 %), both listed as pending with their figures (27.3 us at ss_cold, 23.7 to 29.1 % at
        10 nF); full_step_small_load met; slew_rate (stretch) printed.
    * - T
      - The local loop's poles P2 and P3 leave no room to raise GmL or GBW without losing the 1 nF
