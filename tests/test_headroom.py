@@ -1,11 +1,11 @@
 # Saturation headroom tests
 
 import os
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
+
+import scripts
 
 SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "headroom.py"
 THERMAL_27C = 8.617333e-5 * 300.15
@@ -26,15 +26,7 @@ def listing(path, devices):
 
 
 def headroom(*arguments, env=None):
-    command = [sys.executable, str(SCRIPT), *map(str, arguments)]
-    print(" ".join(command[1:]), flush=True)
-    result = subprocess.run(command, capture_output=True, text=True, env=env, timeout=60)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-    return result.returncode, figures, result.stdout, result.stderr
+    return scripts.run(SCRIPT, *arguments, env=env, figures_only=False)
 
 
 def passes(*arguments, env=None):

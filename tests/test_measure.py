@@ -2,11 +2,11 @@
 
 import math
 import os
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
+
+import scripts
 
 SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "measure.py"
 REFERENCE = 0.9
@@ -33,13 +33,8 @@ def write(path, names, rows, number="{: .8e}"):
 
 
 def measure(kind, *arguments, env=None):
-    command = [sys.executable, str(SCRIPT), kind, *map(str, arguments)]
-    result = subprocess.run(command, capture_output=True, text=True, env=env, timeout=60)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures, result.stderr
+    code, figures, _, errors = scripts.run(SCRIPT, kind, *arguments, env=env)
+    return code, figures, errors
 
 
 def passes(kind, *arguments):

@@ -1,11 +1,11 @@
 # Output stage quiescent current tests
 
 import os
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
+
+import scripts
 
 SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "quiescent.py"
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
@@ -142,14 +142,8 @@ def folder(path, cells, currents, deck=DECK, **keywords):
 
 
 def quiescent(*arguments, env=None):
-    command = [sys.executable, str(SCRIPT), *map(str, arguments)]
-    print(" ".join(command[1:]), flush=True)
-    result = subprocess.run(command, capture_output=True, text=True, env=env, timeout=60)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures, result.stderr
+    code, figures, _, errors = scripts.run(SCRIPT, *arguments, env=env)
+    return code, figures, errors
 
 
 def passes(path, env=None):
