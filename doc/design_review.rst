@@ -186,9 +186,9 @@ simulated directly with the kit's models.
      - Medium
      - The extracted core was run at the worst crossing. The tail and Cm were then raised 1.8 and
        1.5 times for offset, which also raised the outer margin.
-     - 56.4 degrees at ss, 1.9 V, 85 C, low passives, on the extracted core (``signoff sim`` on a
-       copy of the configuration with that corner); phase_margin_mismatch 57.4 degrees worst on the
-       current drawing.
+     - 51.8 degrees at ss, 1.9 V, 85 C, low passives, on the extraction of the current drawing
+       (56.4 on the previous one), from ``signoff sim`` on a copy of the configuration with the
+       crossings (datasheet, Crossings); phase_margin_mismatch 57.4 degrees worst.
    * - Q2
      - Rising slew into 10 nF falls to 0.036 V/us at ss_cold (0.081 before), and on a 200 mV rising
        step o1 falls below cm, the current buffer stops and 1 % settling doubles.
