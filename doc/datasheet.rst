@@ -589,6 +589,14 @@ signoff/refbuf.toml``.
      - ff_hot, 10 nF, 0.7 V
      - at least 45 deg
      - 57.4 deg worst
+   * - Local loop margin, every sample (not a CI row)
+     - ss_cold and fs_hot, 1 nF, 0.2 and 0.7 V
+     - at least 45 deg
+     - 53.7 deg worst
+
+The local loop under mismatch was run once, outside CI, with ``signoff sim`` of the lfl bench on a
+copy of the configuration that adds a stretch row with 30 samples at the two corners with the least
+local margin (extraction of the current drawing). Its sigma is 1.1 to 1.7 degrees.
 
 Headroom
 --------
