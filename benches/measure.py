@@ -390,6 +390,37 @@ def loop(table, options):
     return figures, notes
 
 
+# Phase of each link of the local loop against its ideal element, at the loop's first crossover.
+# A link into a capacitive node (o1, o3, out) ideally integrates, cm is a resistive node fed through Cm,
+# and v2 is resistive; the sign follows each device's inversion.
+LINKS = (("cmo", "cm", 90), ("cm", "o1", -90), ("o1", "v2", 180), ("v2", "o3", 90), ("o3", "out", 90))
+
+
+def lags(table, options):
+    frequencies = scale(table, "frequency")
+    if frequencies[0] <= 0:
+        raise MeasureError("frequencies must be positive")
+    logs = [math.log10(f) for f in frequencies]
+    gains, _ = bode(column(table, "re"), column(table, "im"))
+    for i in range(len(logs) - 1):
+        if gains[i] > 0 >= gains[i + 1]:
+            position = crossing(logs[i], gains[i], logs[i + 1], gains[i + 1], 0.0)
+            break
+    else:
+        raise MeasureError("|T| never falls through 0 dB")
+
+    figures = {"lfl_ugb_hz": 10 ** position}
+    total = 0.0
+    for source, target, ideal in LINKS:
+        _, phases = bode(column(table, f"{source}_{target}_re"), column(table, f"{source}_{target}_im"))
+        lag = ideal - value_at(logs, phases, position)
+        lag -= 360 * round(lag / 360)
+        figures[f"lag_{source}_{target}_deg"] = lag
+        total += lag
+    figures["lag_total_deg"] = total
+    return figures, []
+
+
 # Command line
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -468,6 +499,8 @@ def build_parser():
 
     sub = add(psrr, "supply rejection at chosen frequencies")
     sub.add_argument("--at", type=labelled, nargs="+", default=[labelled("1k"), labelled("100k")], metavar="FREQUENCY")
+
+    add(lags, "phase lag of each local-loop link at its crossover")
 
     sub = add(loop, "loop gain margins")
     sub.add_argument("--name", default="", metavar="PREFIX")

@@ -251,3 +251,102 @@ of its own under its trunk, the Cm rows come before C2 and C1, and nb runs betwe
 tracks. The
 extracted local loop at 1 nF and 0.45 V rose to 56.4 degrees at ss_cold and 55.0 degrees at fs_hot
 (from 52.2 and 49.4), with DRC and LVS clean (``signoff run signoff/core.toml``).
+
+The resized core (C3 of the review of the output-stage attempts, with M16 at 72/2 as twelve copies
+of M11, the o1 clamp, C1 at 13 units and C2 at 2) closes these rows on its schematic. The notes below
+record the steps on the way.
+
+o1 wind-up on the full step
+---------------------------
+With M16 at 72/2 (193 uA at tt by its 12:1 ratio to M11) and no clamp, the rising 0.2 to 0.7 V step
+overshot 37 to 40 % at 10 nF and 14 to 20 % at 1 nF, although the full step settled in 11.0 us at
+ss_cold. While the output slews, the first stage drives o1 to its floor, and after the output
+arrives, o1 has to climb back through C1 with a few microamps. The o1 clamp (MC, fed from the
+replica MR and MD in stage 3) holds o1 near the level at which M16 sources about three times its
+quiescent current. It cut the 10 nF overshoot to 6.4 to 10.3 %, but the 1 nF overshoot stayed at
+7.9 to 16.9 % with C1 at 28 units, because o1 still had to recover the clamp's excursion through C1.
+C1 at 20 units left 12.4 % at ff_hot and 1 nF, and C1 at 14 units met 8.2 %, but cost the local loop
+(40.5 degrees at ss_cold and 1 nF, 0.7 V). C2 at 2 units gave the local loop back, so C1 sits at 13
+units with C2 at 2 (next note). The clamp also limits the sourcing current, so the slew into 10 nF
+is 0.036 to 0.060 V/us, against 0.12 to 0.20 V/us without it. Every figure is from
+``signoff sim --schematic`` on scratch copies of the project at the four corners.
+
+Gain margin against the local loop at 1 nF
+------------------------------------------
+The outer gain margin at 1 and 3.3 nF is set by how far the local loop's crossover lies above the
+outer crossover, and the local loop's own margin at 1 nF falls as that crossover rises. On the C3
+sizing with M16 at 72/2, every lever that was tried moved the two figures against each other, at
+ff_hot for the gain margin and ss_cold for the local loop (schematic, four corners, every vref):
+
+- C1 at 20, 17, 14 and 12 units with C2 at 1: gain margin 9.3, 8.6 to 10.2, 10.4 and about 10.7 dB,
+  local loop 51.5, 49 to 53, 40.5 to 43 and about 42 degrees.
+- Rz at 260 and 200 um (from 345) with C1 at 14 to 17 units: gain margin 8.0 to 9.2 dB, because the
+  local loop slows with Rz.
+- Loads at 14/4 and 10.5/3 (from 21/6) raise the pg pole: 10.2 to 11.1 dB, at an offset sigma of
+  1.96 and 2.59 mV (30 samples at tt). 14/4 was kept.
+- More current-buffer current (sinks at 70/16) cost 7 degrees of local loop, R1 and R2 at 100 um
+  and M7 and M8 at 7 or 14 um moved nothing by more than a degree.
+- C2 at 2 units raised the local loop by about 7 degrees and cost about 1 dB. C2 at 3 units cost
+  the outer margin at 10 nF (9.0 to 9.2 dB).
+- The tail at 22/4 (from 24/4) lowers GBW at ff_hot by about 8 % and gives back 0.4 dB, with GBW
+  at 10 nF still 0.43 MHz at ss_cold.
+
+The kept point is loads 14/4, C1 13, C2 2, tail 22/4: 10.46 dB worst (ff_hot, 3.3 nF, 0.2 V) and a
+local loop of 51.0 degrees worst (ss_cold, 1 nF, 0.7 V) on the schematic.
+
+M12 as a like device of the loads
+---------------------------------
+The output current follows M16:M11 (like devices at L = 2) and M11:M12 through the 2:3 mirror, but
+M12 (13.5/2) against the loads (14/4) is still a ratio of unlike devices. M12 drawn as 2.5 copies of
+a load (35/4) put 240 uA in the output at tt and dropped the 1 nF local loop to 38.8 degrees,
+because its gate adds 140 um2 on pg. M12 at 28/4 with M16 and M11 at 84/2 and 7/2 gave 191 uA and
+45.3 degrees, with a gain margin of 9.2 dB. Neither was kept. The spread that the unlike ratio adds
+is recorded in the datasheet's current split.
+
+Load cascode out of saturation at fs_hot
+----------------------------------------
+On the new sizing M9C had 118 mV of Vds against 163 mV of Vdsat at fs_hot (-45 mV, ``make
+headroom``). M9 and M9C share the Vsg of M9 between them, so their margins add up to Vsg(M9) -
+Vdsat(M9) - Vdsat(M9C), only 77 mV at fs_hot, whatever pc is. M9C and M10C at 30/0.5 lower their
+Vdsat by about 60 mV, and the bias's pc diode MP4 at 4.5/8 (from 1.6/8) moves the split toward M9C.
+MP4 at 6/8 left every device at least 56 mV, but the supply rejection at ff_hot fell to 58.4 dB at
+1 kHz, because M9 then sits close to its own Vdsat. At 4.5/8 the worst margin is 34 mV (M9C,
+fs_hot, 0.2 V) and the rejection 68.2 dB worst.
+
+Start-up device on after the cascode bias moved
+-----------------------------------------------
+MS, the bias's start-up device, had its gate on pc. With pc raised by about 0.18 V, MS conducted
+0.1 uA into n1 at ff_hot, a tenth of the branch current. A diode in series with MS (MS2) shut it off,
+but the start-up then needed two thresholds: at ss_cold the bias came up only near the end of a 1 ms
+ramp (ready after 131 to 190 us) and did not come up after a 2 us ramp. MS now has its gate on su, a
+node that MSN (gate n1) holds low while the reference runs and that the weak MSP pulls to vdd while
+n1 is still near ground. MS is off by 0.45 to 0.5 V of Vgs in operation, and start-up meets its rows
+at every corner (24.5 us worst, ss_cold, 2 us ramp). MSP draws 0.5 to 0.74 uA.
+
+R3 and R4 at a width the kit does not draw
+------------------------------------------
+The C3 sizing asked for the sinks' degeneration at W = 2.1 um. The kit's res_high_po cells come only
+at 0.35, 0.69, 1.41, 2.85 and 5.73 um, so R3 and R4 are 1.41 x 38 um, the same 27 squares, drawn as
+two segments of 19 um. RSK, the clamp sink's degeneration, is 1.41 x 29 um, a quarter of the bias's
+82.6 squares.
+
+Kickback rebound
+----------------
+The rebound after a packet stays at 43 to 68 % against 25 %. At ss_cold and 1 nF the -20 pC packet
+dips vout by 14.7 mV and vout swings back to +10.0 mV 250 ns later, with o3 between 0.40 and 0.74 V,
+so no device cuts off. The closed-loop output impedance at that corner peaks near 10 MHz at 1.7 times
+the load capacitor's own impedance. The attempts, on the schematic at the four corners:
+
+- Attempt 1: C2 at 4 units. The local loop at 1 nF rose from 51.1 to 58.2 degrees (ss_cold,
+  0.45 V) but its crossover fell from 6.5 to 4.2 MHz, and the rebound rose to 75.4 % (the gain
+  margin fell to 7.9 dB).
+- Attempt 2: Rz at 260 um. Local loop 54.4 degrees at 5.1 MHz, rebound 69.8 %.
+- Attempt 3: M15 at 160/0.5 for a larger GmL. Rebound 70.0 %.
+- Attempt 4: the tail at 14/4 (GBW about 35 % lower, local loop 8.5 MHz with 47.3 degrees at 1 nF).
+  Rebound 58.5 % at 1 nF and 33.8 % at 10 nF (ss_cold only).
+
+The rebound follows the speed of the loops rather than the local loop's margin: it falls as the
+local loop's crossover rises and as GBW falls, which matches the undershoot of 1/(1 + T) with an
+inductive closed-loop output against the load. A lower GBW would cost bandwidth_10n. The row stays
+in the pending list with its best figure on the kept sizing (42.9 % worst at 3.3 nF, 68.2 % at
+ss_cold and 1 nF).

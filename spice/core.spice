@@ -7,14 +7,16 @@
 * nc is not used here; it stays a port so the bias can serve later users
 x1 vdd vss inp inn cm o1 pg nb pb pc stage1
 x2 vdd vss o1 pg o3 stage2
-x3 vdd vss o1 o3 out stage3
+x3 vdd vss o1 o3 out nb pb stage3
 
 * Cm 10.7 pF: top plate on the current-buffer node, bottom plate on cmo
 xcm cm cmo sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mf=37 m=37
 
 * local-loop gain set by C1 on o1 and C2 on o3; each returns to the rail of the devices its node
 * drives, so a supply step is not a gate-source step
-xc1 o1 vdd sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mf=15 m=15
-xc2 o3 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mf=16 m=16
+* C1 is kept small because o1 must recover quickly after a full step; C2 at two units damps the
+* local loop at 1 nF and keeps the o3 pole above the active zero
+xc1 o1 vdd sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mf=13 m=13
+xc2 o3 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mf=2 m=2
 
 .ends

@@ -8,10 +8,10 @@ T {Constant-gm bias} -360 -760 0 0 0.5 0.5 {}
 T {Beta multiplier, K = 4, in weak inversion} -20 -680 0 0 0.25 0.25 {}
 T {gm of the weak-inversion devices it biases tracks 1/Rb} -20 -658 0 0 0.25 0.25 {}
 T {About 1 uA a branch at tt} -20 -636 0 0 0.25 0.25 {}
-T {Start-up conducts only while pc} -420 -180 0 0 0.25 0.25 {}
-T {floats near vdd and n1 near ground} -420 -158 0 0 0.25 0.25 {}
-T {Gate on pc, not pb: pc sits lowest} -420 -136 0 0 0.25 0.25 {}
-T {once the lvt mirror runs} -420 -114 0 0 0.25 0.25 {}
+T {Start-up: MSN holds su low once n1 runs,} -420 -180 0 0 0.25 0.25 {}
+T {so MS is off with its gate at ground} -420 -158 0 0 0.25 0.25 {}
+T {MSP is a weak pull-up, 0.5 to 0.75 uA, that turns MS on} -420 -136 0 0 0.25 0.25 {}
+T {while n1 is still near ground} -420 -114 0 0 0.25 0.25 {}
 T {Replica of the stage-1 sinks at} 1020 -60 0 0 0.25 0.25 {}
 T {1/8 width, shorter degeneration} 1020 -38 0 0 0.25 0.25 {}
 T {Sinks carry about 5 uA at tt} 1020 -16 0 0 0.25 0.25 {}
@@ -118,7 +118,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} -220 -370 0 0 {name=l21 lab=vdd}
-C {lab_pin.sym} -300 -300 0 0 {name=l22 lab=pc}
+C {lab_pin.sym} -300 -300 0 0 {name=l22 lab=su}
 C {lab_pin.sym} -220 -230 0 0 {name=l23 lab=n1}
 C {lab_pin.sym} -180 -300 0 1 {name=l24 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 -500 0 0 {name=MP3
@@ -153,7 +153,7 @@ C {lab_pin.sym} 1060 -240 0 0 {name=l30 lab=s3}
 C {lab_pin.sym} 1100 -100 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 1160 -170 0 1 {name=l32 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 -500 0 0 {name=MP4
-W=1.6
+W=4.5
 L=8
 nf=1
 mult=1
@@ -240,7 +240,7 @@ N 540 -240 540 -200 {lab=nr}
 N 540 -140 540 -100 {lab=vss}
 N 560 -170 600 -170 {lab=vss}
 N -220 -330 -220 -370 {lab=vdd}
-N -260 -300 -300 -300 {lab=pc}
+N -260 -300 -300 -300 {lab=su}
 N -220 -270 -220 -230 {lab=n1}
 N -220 -300 -180 -300 {lab=vss}
 N 1100 -530 1100 -570 {lab=vdd}
@@ -283,3 +283,34 @@ N 1600 -360 1660 -360 {lab=nc}
 N 1660 -400 1700 -400 {lab=nc}
 N 1660 -270 1660 -230 {lab=vss}
 N 1660 -300 1700 -300 {lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -540 -400 0 0 {name=MSP
+W=0.42
+L=20
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+N -520 -430 -520 -470 {lab=vdd}
+C {lab_pin.sym} -520 -470 0 0 {name=l45 lab=vdd}
+N -520 -400 -480 -400 {lab=vdd}
+C {lab_pin.sym} -480 -400 0 1 {name=l46 lab=vdd}
+N -560 -400 -600 -400 {lab=vss}
+C {lab_pin.sym} -600 -400 0 0 {name=l47 lab=vss}
+N -520 -370 -520 -330 {lab=su}
+C {lab_pin.sym} -520 -330 0 0 {name=l48 lab=su}
+C {sky130_fd_pr/nfet_01v8.sym} -540 -260 0 0 {name=MSN
+W=20
+L=2
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N -520 -290 -520 -330 {lab=su}
+N -560 -260 -600 -260 {lab=n1}
+C {lab_pin.sym} -600 -260 0 0 {name=l49 lab=n1}
+N -520 -260 -480 -260 {lab=vss}
+C {lab_pin.sym} -480 -260 0 1 {name=l50 lab=vss}
+N -520 -230 -520 -190 {lab=vss}
+C {lab_pin.sym} -520 -190 0 0 {name=l51 lab=vss}

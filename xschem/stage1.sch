@@ -16,7 +16,7 @@ C {ipin.sym} -300 -690 0 0 {name=p8 lab=nb}
 C {ipin.sym} -300 -660 0 0 {name=p9 lab=pb}
 C {ipin.sym} -300 -630 0 0 {name=p10 lab=pc}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -860 0 0 {name=MT
-W=7.2
+W=22
 L=4
 nf=1
 mult=1
@@ -64,8 +64,8 @@ T {576 um2 each for lvt Vth mismatch} -60 -515 0 0 0.25 0.25 {}
 T {W/L of 4 keeps it near weak inversion} -60 -490 0 0 0.25 0.25 {}
 T {Wells tied to the common source} -60 -465 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -860 0 0 {name=M9
-W=25
-L=12
+W=14
+L=4
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -78,8 +78,8 @@ C {lab_pin.sym} 740 -860 0 0 {name=l11 lab=pg}
 N 820 -860 860 -860 {lab=vdd}
 C {lab_pin.sym} 860 -860 0 1 {name=l12 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -860 0 0 {name=M10
-W=25
-L=12
+W=14
+L=4
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -94,8 +94,8 @@ C {lab_pin.sym} 1160 -860 0 1 {name=l15 lab=vdd}
 T {Load mirror: lvt keeps pg above the M7 cascode} 1240 -890 0 0 0.25 0.25 {}
 T {Long L, 4.3 uA at tt} 1240 -865 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -680 0 0 {name=M9C
-W=15
-L=1
+W=30
+L=0.5
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -108,8 +108,8 @@ C {lab_pin.sym} 740 -680 0 0 {name=l17 lab=pc}
 N 820 -680 860 -680 {lab=vdd}
 C {lab_pin.sym} 860 -680 0 1 {name=l18 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -680 0 0 {name=M10C
-W=15
-L=1
+W=30
+L=0.5
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -124,7 +124,7 @@ C {lab_pin.sym} 1160 -680 0 1 {name=l21 lab=vdd}
 T {Load cascodes: short L, low Vdsat} 1240 -710 0 0 0.25 0.25 {}
 T {Headroom under o1 at ff_hot} 1240 -685 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -420 0 0 {name=M7
-W=25
+W=10
 L=0.5
 nf=1
 mult=1
@@ -140,7 +140,7 @@ C {lab_pin.sym} 740 -420 0 0 {name=l24 lab=y7}
 N 820 -420 860 -420 {lab=vss}
 C {lab_pin.sym} 860 -420 0 1 {name=l25 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -420 0 0 {name=M8
-W=25
+W=10
 L=0.5
 nf=1
 mult=1
@@ -159,7 +159,7 @@ T {Current buffer: 5 uA at tt, so Cm's current at} 850 -520 0 0 0.25 0.25 {}
 T {a 1 nF packet does not cut it off; lvt lowers y7, y8} 850 -495 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 560 -440 0 0 {name=R1
 W=0.35
-L=150
+L=75
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -183,7 +183,7 @@ N 560 -280 600 -280 {lab=vss}
 C {lab_pin.sym} 600 -280 0 1 {name=l34 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1400 -440 0 0 {name=R2
 W=0.35
-L=150
+L=75
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -209,7 +209,7 @@ T {Regulation amps: gain about 16, R1 and R2 short} 1560 -450 0 0 0.25 0.25 {}
 T {Wide lvt holds cm near 0.39 V at ff_hot} 1560 -425 0 0 0.25 0.25 {}
 T {so the pair stays saturated at a 0.2 V input} 1560 -400 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -140 0 0 {name=M3
-W=40
+W=60
 L=16
 nf=1
 mult=1
@@ -223,7 +223,7 @@ C {lab_pin.sym} 740 -140 0 0 {name=l41 lab=nb}
 N 820 -140 860 -140 {lab=vss}
 C {lab_pin.sym} 860 -140 0 1 {name=l42 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -140 0 0 {name=M4
-W=40
+W=60
 L=16
 nf=1
 mult=1
@@ -238,7 +238,7 @@ N 1120 -140 1160 -140 {lab=vss}
 C {lab_pin.sym} 1160 -140 0 1 {name=l45 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 820 20 0 0 {name=R3
 W=1.41
-L=57
+L=38
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -248,7 +248,7 @@ N 800 20 760 20 {lab=vss}
 C {lab_pin.sym} 760 20 0 0 {name=l47 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1120 20 0 0 {name=R4
 W=1.41
-L=57
+L=38
 model=res_high_po
 spiceprefix=X
 mult=1}

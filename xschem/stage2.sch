@@ -17,8 +17,8 @@ C {ipin.sym} -240 -350 0 0 {name=p3 lab=o1}
 C {ipin.sym} -240 -320 0 0 {name=p4 lab=pg}
 C {opin.sym} -160 -290 0 0 {name=p5 lab=o3}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -300 0 0 {name=M11
-W=3
-L=1
+W=6
+L=2
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -38,8 +38,8 @@ N 120 -200 300 -200 {lab=v2}
 N 300 -200 300 -100 {lab=v2}
 N 300 -100 380 -100 {lab=v2}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -100 0 0 {name=M13
-W=18
-L=0.5
+W=9
+L=0.25
 nf=1
 mult=1
 model=nfet_01v8
@@ -65,13 +65,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -100 -60 0 0 {name=CZ
 model=cap_mim_m3_1
 W=12
 L=12
-MF=4
+MF=1
 spiceprefix=X}
 N -100 -30 -100 0 {lab=vss}
 C {lab_pin.sym} -100 0 0 0 {name=l7 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=M14
-W=12
-L=0.5
+W=6
+L=0.25
 nf=1
 mult=1
 model=nfet_01v8

@@ -16,11 +16,15 @@ L 4 -80 -20 -60 -20 {}
 L 4 -80 20 -60 20 {}
 L 4 -80 40 -60 40 {}
 L 4 60 0 80 0 {}
+L 4 60 -40 80 -40 {}
+L 4 60 40 80 40 {}
 B 5 -82.5 -42.5 -77.5 -37.5 {name=vdd dir=inout}
 B 5 -82.5 37.5 -77.5 42.5 {name=vss dir=inout}
 B 5 -82.5 -22.5 -77.5 -17.5 {name=o1 dir=in}
 B 5 -82.5 17.5 -77.5 22.5 {name=o3 dir=in}
 B 5 77.5 -2.5 82.5 2.5 {name=out dir=out}
+B 5 77.5 -42.5 82.5 -37.5 {name=nb dir=in}
+B 5 77.5 37.5 82.5 42.5 {name=pb dir=in}
 T {@symname} -40 -80 0 0 0.3 0.3 {}
 T {@name} 20 -80 0 0 0.2 0.2 {}
 T {vdd} -55 -46 0 0 0.2 0.2 {}
@@ -28,3 +32,5 @@ T {o1} -55 -26 0 0 0.2 0.2 {}
 T {o3} -55 14 0 0 0.2 0.2 {}
 T {vss} -55 34 0 0 0.2 0.2 {}
 T {out} 55 -6 0 1 0.2 0.2 {}
+T {nb} 55 -46 0 1 0.2 0.2 {}
+T {pb} 55 34 0 1 0.2 0.2 {}
