@@ -2,34 +2,40 @@
 
 # MOSFET sizes: model, total width, length, fingers or unit cells
 array set mos {
-    mt    {pfet_01v8_lvt  7.2   4    1}
+    mt    {pfet_01v8_lvt  22    4    2}
     m1    {pfet_01v8_lvt  48    12   4}
     m2    {pfet_01v8_lvt  48    12   4}
-    m9    {pfet_01v8_lvt  25    12   2}
-    m10   {pfet_01v8_lvt  25    12   2}
-    m9c   {pfet_01v8_lvt  15    1    2}
-    m10c  {pfet_01v8_lvt  15    1    2}
-    m7    {nfet_01v8_lvt  25    0.5  4}
-    m8    {nfet_01v8_lvt  25    0.5  4}
+    m9    {pfet_01v8_lvt  14    4    2}
+    m10   {pfet_01v8_lvt  14    4    2}
+    m9c   {pfet_01v8_lvt  30    0.5  4}
+    m10c  {pfet_01v8_lvt  30    0.5  4}
+    m7    {nfet_01v8_lvt  10    0.5  2}
+    m8    {nfet_01v8_lvt  10    0.5  2}
     m5    {nfet_01v8_lvt  40    0.5  8}
     m6    {nfet_01v8_lvt  40    0.5  8}
-    m3    {nfet_01v8      40    16   2}
-    m4    {nfet_01v8      40    16   2}
-    m11   {pfet_01v8_lvt  3     1    1}
+    m3    {nfet_01v8      60    16   2}
+    m4    {nfet_01v8      60    16   2}
+    m11   {pfet_01v8_lvt  6     2    1}
     m12   {pfet_01v8_lvt  13.5  2    2}
-    m13   {nfet_01v8      18    0.5  3}
-    m14   {nfet_01v8      12    0.5  2}
-    m15   {nfet_01v8      60    0.5  10}
-    m16   {pfet_01v8_lvt  12    1    2}
+    m13   {nfet_01v8      9     0.25 3}
+    m14   {nfet_01v8      6     0.25 2}
+    m15   {nfet_01v8      120   0.5  10}
+    m16   {pfet_01v8_lvt  72    2    12}
+    mci   {pfet_01v8_lvt  4     4    1}
+    md    {nfet_01v8_lvt  1     0.5  1}
+    mc    {nfet_01v8_lvt  10    0.5  10}
+    mr    {pfet_01v8_lvt  0.42  2    1}
+    msk   {nfet_01v8      20    16   1}
 }
 
 # Resistor sizes: kit cell, width, total length, segments in series
 set rz_segment 15
 array set res [list \
-    r1   {res_high_po_0p35 0.35 150 10} \
-    r2   {res_high_po_0p35 0.35 150 10} \
-    r3   {res_high_po_1p41 1.41 57  3} \
-    r4   {res_high_po_1p41 1.41 57  3} \
+    r1   {res_high_po_0p35 0.35 75  5} \
+    r2   {res_high_po_0p35 0.35 75  5} \
+    r3   {res_high_po_1p41 1.41 38  2} \
+    r4   {res_high_po_1p41 1.41 38  2} \
+    rsk  {res_high_po_1p41 1.41 29  1} \
     rf1  {res_high_po_0p35 0.35 16  2} \
     rf2  {res_high_po_0p35 0.35 16  2} \
     rz   [list res_high_po_0p35 0.35 [expr {$rz_segment * 23}] 23] \
@@ -37,13 +43,13 @@ array set res [list \
 
 # MIM unit side and unit counts
 set cap_unit 12
-array set caps {cm 37 c1 15 c2 16 cz 4}
+array set caps {cm 37 c1 13 c2 2 cz 1}
 
 # Channel tracks, bottom to top: the lower serve the bottom row, the upper the top row
 # The zero network's nodes (vx, v2) sit on the rail edge of the channel, away from the signal tracks,
 # with the quiet nb between them: a few fF across Rz cost the local loop degrees at 1 nF
-set lower_tracks {vss vx nb v2 s3 s4 f1 f2 cx cm y7 y8 vdd pg o1 o3 out}
-set upper_tracks {o3 out o1 pc n10 n9 pg f2 f1 inn inp pb tail vdd}
+set lower_tracks {vss vx nb v2 cs cr cg s3 s4 f1 f2 cx cm y7 y8 pb vdd pg o1 o3 out}
+set upper_tracks {o3 o1 pc n10 n9 pg f2 f1 inn inp pb tail vdd}
 set track_pitch 0.8
 set cell_gap 2.0
 
@@ -103,11 +109,20 @@ proc via {x y from to} {
     }
 }
 
-# Generate a kit cell at the origin and return its width and height
+# Generate a kit cell at the origin and return its width and height.
+# The kit names a generated cell by a short hash of its parameters, and a second set that hashes alike
+# is drawn into the first cell on top of it: stop on any name that comes back for other parameters.
 proc generate {name device args} {
+    global generated
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
     select cell $name
+    set def [instance list celldef]
+    set key [list $device {*}$args]
+    if {[info exists generated($def)] && $generated($def) ne $key} {
+        error "generate $name: cell $def already holds $generated($def)"
+    }
+    set generated($def) $key
     lassign [box values] x1 y1 x2 y2
     return [list [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
 }
@@ -154,6 +169,7 @@ proc fet {name device nf columns gate {w {}}} {
     if {$w eq {}} {
         set w [expr {double($width) / $nf}]
     }
+    set w [format %g $w]
     set size [generate $name $model w $w l $l nf $nf guard 1 full_metal 1 viagl 100 viagr 100]
     lassign [slot $name $size] xc yc
     lassign $size cell_width cell_height
@@ -171,6 +187,20 @@ proc fet {name device nf columns gate {w {}}} {
     }
     set count [llength $nets]
     set spacing [expr {min(double($w) / $count, 3.0)}]
+
+    # Keep the straps of a finger too narrow to stack them on its centre line, and run the ring net out
+    # on its own side only, so that its strap crosses no other column
+    set narrow [expr {$spacing < 0.46}]
+    if {$narrow && $nf != 1} {
+        error "fet $name: fingers of $w leave no room for the straps"
+    }
+    if {$narrow} {
+        set spacing 0.0
+    }
+
+    # Short gates bring the columns closer than two third-metal stubs may stand: move a stub that would
+    # crowd an earlier one along its own strap, to the strap's far via where it has one
+    set taken {}
     for {set k 0} {$k < $count} {incr k} {
         set net [lindex $nets $k]
         set y [expr {$yc + ($k - ($count - 1) / 2.0) * $spacing}]
@@ -184,14 +214,29 @@ proc fet {name device nf columns gate {w {}}} {
         }
         set left [lindex $xs 0]
         set right [lindex $xs end]
-        if {$net eq $ring_net} {
+        if {$net eq $ring_net && !$narrow} {
             set left [expr {$xc - $ring_x}]
             set right [expr {$xc + $ring_x}]
             via $left $y 1 2
             via $right $y 1 2
+        } elseif {$net eq $ring_net && $left > $xc} {
+            set right [expr {$xc + $ring_x}]
+            via $right $y 1 2
+        } elseif {$net eq $ring_net} {
+            set left [expr {$xc - $ring_x}]
+            via $left $y 1 2
         }
+        set stub_x [lindex $xs 0]
+        foreach x $taken {
+            if {abs($stub_x - $x) < 0.66} {
+                set stub_x [expr {$right - $x >= 0.66 ? $right : $x + 0.7}]
+            }
+        }
+        lappend taken $stub_x
+        set left [expr {min($left, $stub_x)}]
+        set right [expr {max($right, $stub_x)}]
         hwire m2 $left $right $y 0.3
-        stub $net [lindex $xs 0] $y 2
+        stub $net $stub_x $y 2
     }
 
     # Join the gate contacts on the channel side and run out to a pin beside the cell
@@ -202,6 +247,13 @@ proc fet {name device nf columns gate {w {}}} {
     set last [expr {$xc + ($nf - 1) / 2.0 * $pitch}]
     set half [expr {$l / 2.0 - 0.02}]
     hwire m1 [expr {$first - $half}] [expr {$last + $half}] $gy 0.23
+
+    # A gate shorter than 0.5 um leaves the kit's far gate contact a first-metal piece under the minimum
+    # area: widen it
+    if {$l < 0.5} {
+        set far [expr {$yc - $side * ($w / 2.0 + $g)}]
+        hwire m1 [expr {$first - 0.185}] [expr {$last + 0.185}] $far 0.23
+    }
     set pin_y [expr {$yc + $side * ($cell_height / 2.0 + 0.3)}]
     set pin_x [expr {$xc - $cell_width / 2.0 - 0.3}]
     vwire m1 $first $gy $pin_y 0.3
@@ -242,11 +294,12 @@ proc resistor {name a b} {
             [expr {$x + $pitch + $half}] [expr {$yc + $sign * $end_high}]
     }
 
-    # Bring both ends out; a single segment's two runs pass side by side over its wide ends
+    # Bring both ends out; a single segment's two runs pass side by side over its wide ends, a third-metal
+    # width and space apart
     set shift 0.0
     if {$segments == 1} {
         set shift [expr {$w / 4.0}]
-        if {$shift < 0.7} {
+        if {$shift < 0.33} {
             error "resistor $name: one segment of width $w leaves no room for two runs"
         }
     }
@@ -311,12 +364,21 @@ fet m14a m14 1 {o3 vss} v2 [unit_width m14]
 fet m13b m13 1 {v2 vss} vx [unit_width m13]
 fet m14b m14 1 {o3 vss} v2 [unit_width m14]
 fet m13c m13 1 {v2 vss} vx [unit_width m13]
-simple m11 m11 v2 vdd o1
 set plate_trunk(vx) [expr {$next_x - 1.2}]
 resistor rz vx v2
 
-# Place the output sink
+# Place the output stage with M11 and MR beside M16
+simple m11 m11 v2 vdd o1
+simple m16 m16 out vdd o1
+simple mr mr cr vdd cr
 simple m15 m15 out vss o3
+
+# Place the o1 clamp, MD and MC side by side in one orientation
+simple md md cg cr cg
+simple mc mc vdd o1 cg
+simple msk msk cr cs nb
+resistor rsk vss cs
+simple mci mci cg vdd pb
 set bottom_right $next_x
 set bottom_edge [expr {$row_edge - $deepest}]
 
@@ -418,12 +480,11 @@ fet m910 m9 4 {n9 vdd n10 vdd n9} pg [unit_width m9]
 simple m9c m9c pg n9 pc
 simple m10c m10c o1 n10 pc
 simple m12 m12 o3 vdd pg
-simple m16 m16 out vdd o1
 set top_right [expr {$next_x - $cell_gap}]
 
 # Merge the wells of the top row into one vdd well
 set row_height 0
-foreach name {mt m910 m9c m10c m12 m16} {
+foreach name {mt m910 m9c m10c m12} {
     select cell $name
     lassign [box values] x1 y1 x2 y2
     set row_height [expr {max($row_height, ($y2 - $y1) / 200.0)}]
