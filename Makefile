@@ -11,7 +11,7 @@ BLOCKS := bias stage1 stage2 stage3
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 JOBS ?= 3
 
-.PHONY: all netlists kickback headroom layout layout-png model-params kickback-record plots test signoff pending clean
+.PHONY: all netlists kickback headroom lags layout layout-png model-params kickback-record plots test signoff pending clean
 
 all: netlists kickback
 
@@ -37,6 +37,15 @@ headroom: netlists
 	  echo "== $$(basename $$run)"; sed -n '1,4p;/^sat_margin_mv = /p' $$run/post.log; \
 	done > build/headroom/summary.txt
 	@cat build/headroom/summary.txt
+
+# Record the local loop's lag link by link at its 1 nF crossover, at each corner, reference at 0.2 and 0.7 V
+lags: netlists layout
+	signoff sim $(CONFIG) lags -j $(JOBS) --at vref=0.2,0.7 --out build/lags
+	@for run in build/lags/spec/lags/*/; do \
+	  grep -q '^lag_total_deg = ' $$run/post.log || { echo "no lag_total_deg in $$run"; exit 1; }; \
+	  echo "== $$(basename $$run)"; grep -E '^(lfl_|lag_)' $$run/post.log; \
+	done > build/lags/summary.txt
+	@cat build/lags/summary.txt
 
 # Fit the model at every corner on the extracted core and keep each corner's parameters
 model-params: netlists layout

@@ -409,7 +409,9 @@ def lags(table, options):
     else:
         raise MeasureError("|T| never falls through 0 dB")
 
-    figures = {"lfl_ugb_hz": 10 ** position}
+    _, phases = bode(column(table, "re"), column(table, "im"))
+    margin = 180 - abs(value_at(logs, phases, position) - 360 * round(value_at(logs, phases, position) / 360))
+    figures = {"lfl_ugb_hz": 10 ** position, "lfl_pm_deg": margin}
     total = 0.0
     for source, target, ideal in LINKS:
         _, phases = bode(column(table, f"{source}_{target}_re"), column(table, f"{source}_{target}_im"))
@@ -418,6 +420,10 @@ def lags(table, options):
         figures[f"lag_{source}_{target}_deg"] = lag
         total += lag
     figures["lag_total_deg"] = total
+
+    # The links multiply to -T with one integrator left, so their lags must add up to 90 degrees less the margin
+    if abs(90 - total - margin) > 1:
+        raise MeasureError(f"the link lags add up to {total:.1f} deg, but the loop's margin is {margin:.1f} deg")
     return figures, []
 
 

@@ -350,3 +350,29 @@ local loop's crossover rises and as GBW falls, which matches the undershoot of 1
 inductive closed-loop output against the load. A lower GBW would cost bandwidth_10n. The row stays
 in the pending list with its best figure on the kept sizing (42.9 % worst at 3.3 nF, 68.2 % at
 ss_cold and 1 nF).
+
+Generated cells that share a name
+---------------------------------
+The first redraw failed DRC with hundreds of front-end errors inside M7, M8 and MD. The kit's
+generator names each cell by a short hash of its parameter values, and MD (1/0.5, one finger) hashed
+to the same name as M7 and M8 (5/0.5, two fingers), so MD was drawn into their cell on top of them.
+layout/core.tcl now stops when a generated name comes back for other parameters, and writes widths
+in their shortest form, which moved MD to a name of its own.
+
+Short gates in the stage-2 mirror
+---------------------------------
+M13 and M14 at L = 0.25 put their two columns 0.54 um apart, closer than two third-metal stubs may
+stand, and left the kit's far gate contact a first-metal piece under the minimum area. A stub that
+would crowd another now runs along its own strap to the strap's far via, and a short gate's far
+contact gets a wider first-metal piece. Removing the far contact instead moved the device off its
+cell's centre and broke the gate wiring.
+
+o1 beside o3 in the channel
+---------------------------
+On the first extraction of the redrawn core the 1 nF local loop fell from 51.0 degrees on the
+schematic to 45.8 degrees at ss_cold (``signoff run signoff/core.toml``). The o1 and o3 tracks ran
+side by side over most of the channel in both halves, 37 fF between them, against C2's two units
+(about 0.4 pF). A quiet line (vdd below, pb above) now runs between them, which left 11 fF and gave
+47.4 degrees. Stripping wiring capacitance from the extracted deck one net at a time shows where the
+rest goes: vx's 27 fF to vss (most of it at Cz's plate) costs 4.3 degrees, v2's 10.6 fF 2.9 degrees
+and the wiring between cm and cmo 2.2 degrees.

@@ -17,8 +17,8 @@ array set mos {
     m4    {nfet_01v8      60    16   2}
     m11   {pfet_01v8_lvt  6     2    1}
     m12   {pfet_01v8_lvt  13.5  2    2}
-    m13   {nfet_01v8      9     0.25 3}
-    m14   {nfet_01v8      6     0.25 2}
+    m13   {nfet_01v8      10.5  0.25 3}
+    m14   {nfet_01v8      7     0.25 2}
     m15   {nfet_01v8      120   0.5  10}
     m16   {pfet_01v8_lvt  72    2    12}
     mci   {pfet_01v8_lvt  4     4    1}
@@ -425,12 +425,15 @@ foreach {cell yc columns} [list \
         hwire m2 [expr {$pair_x - $span}] [expr {$pair_x + $span}] $y 0.3
     }
 
-    # Tie each dummy's gate to its outer column
-    set dummy [lindex $columns 0]
+    # Tie each dummy's gate to the ring, which is the tail, over the outer column. With its gate on f1
+    # or f2 a dummy hung about 1 pF of gate on the folding node and cost 1 dB of gain margin at 10 nF.
     foreach c {0 6} sign {1 -1} {
-        set x [expr {$pair_x + ($c - 3) * $pitch}]
-        rect m1 [expr {$x - $sign * 0.115}] [expr {$yc + $w / 2.0 - 0.5}] \
-            [expr {$x + $sign * 0.6}] [expr {$yc + $w / 2.0 + $g + 0.115}]
+        set x [expr {$pair_x + ($c - 3 + $sign * 0.5) * $pitch}]
+        set ring [expr {$pair_x - $sign * $ring_x}]
+        set y [expr {$yc + $w / 2.0 + $g}]
+        via $x $y 1 2
+        via $ring $y 1 2
+        hwire m2 $x $ring $y 0.3
     }
 }
 

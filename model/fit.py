@@ -175,9 +175,11 @@ def input_path(frequencies, wz, wp, wq):
 
 def fit_input(table, parameters):
     # What the outer loop holds beyond GBW / s * L / (1 + L): E(s) = (1 + s/wz) / (1 + s/wp) / (1 + s/wq)^2
+    # Stop at five times the crossing, where |T| is near -25 dB and no longer shapes the step. Further up,
+    # the local loop's own lag at 10 nF (its crossing near 1 MHz) leaves more than this form holds.
     frequencies, gains = response(table)
     crossing = unity_crossing(frequencies, gains)
-    f, t = band(frequencies, gains, crossing / 10, crossing * 10, 12)
+    f, t = band(frequencies, gains, crossing / 10, crossing * 5, 12)
     l = local_loop(f, *integrator_gain(parameters))
     excess = t * 2j * math.pi * f / (2 * math.pi * parameters["gbw_hz"]) * (1 + l) / l
 

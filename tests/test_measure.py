@@ -795,3 +795,62 @@ def test_unknown_kind_and_option(tmp_path):
     path = ring_file(tmp_path / "g.dat")
     fails("ripple", path)
     fails("ring", path, "--period", 1e-6)
+
+
+# Local-loop lags
+
+LINK_NAMES = ["cmo_cm", "cm_o1", "o1_v2", "v2_o3", "o3_out"]
+IDEAL = [90, -90, 180, 90, 90]
+
+
+def lags_file(path, lags, crossover=5e6, margin=None, drop=None):
+    # Each link keeps a fixed phase, ideal less its lag; T falls through 0 dB at the crossover
+    total = sum(lags) if margin is None else 90 - margin
+    rows = []
+    for i in range(201):
+        f = 10 ** (5 + 3 * i / 200)
+        loop = (crossover / f) * complex(math.cos(math.radians(-90 - total)), math.sin(math.radians(-90 - total)))
+        row = [f, loop.real, loop.imag]
+        for ideal, lag in zip(IDEAL, lags):
+            angle = math.radians(ideal - lag)
+            row += [2 * math.cos(angle), 2 * math.sin(angle)]
+        rows.append(row)
+    names = ["frequency", "re", "im"] + [f"{link}_{part}" for link in LINK_NAMES for part in ("re", "im")]
+    if drop:
+        index = names.index(drop)
+        names.pop(index)
+        rows = [row[:index] + row[index + 1:] for row in rows]
+    return write(path, names, rows)
+
+
+def test_lags_known_answer(tmp_path):
+    lags = [4.0, 12.0, 7.5, 20.0, 3.0]
+    figures = passes("lags", lags_file(tmp_path / "l.dat", lags))
+    assert figures["lfl_ugb_hz"] == pytest.approx(5e6, rel=2e-3)
+    assert figures["lfl_pm_deg"] == pytest.approx(90 - sum(lags), abs=0.05)
+    for link, lag in zip(LINK_NAMES, lags):
+        assert figures[f"lag_{link}_deg"] == pytest.approx(lag, abs=0.01)
+    assert figures["lag_total_deg"] == pytest.approx(sum(lags), abs=0.05)
+
+
+def test_lags_lead_past_the_wrap(tmp_path):
+    # o1 to v2 leads by 10 degrees, so its phase of 190 is read as -170
+    lags = [5.0, 5.0, -10.0, 30.0, 10.0]
+    figures = passes("lags", lags_file(tmp_path / "l.dat", lags))
+    assert figures["lag_o1_v2_deg"] == pytest.approx(-10, abs=0.01)
+
+
+def test_lags_disagreeing_with_the_loop_fail(tmp_path):
+    # A link read with the wrong sign or missing from the product leaves the sum off the margin
+    _, errors = fails("lags", lags_file(tmp_path / "l.dat", [4.0, 12.0, 7.5, 20.0, 3.0], margin=60))
+    assert "add up" in errors
+
+
+def test_lags_missing_link_fails(tmp_path):
+    _, errors = fails("lags", lags_file(tmp_path / "l.dat", [4.0] * 5, drop="v2_o3_im"))
+    assert "v2_o3_im" in errors
+
+
+def test_lags_without_crossing_fail(tmp_path):
+    _, errors = fails("lags", lags_file(tmp_path / "l.dat", [4.0] * 5, crossover=1e3))
+    assert "0 dB" in errors

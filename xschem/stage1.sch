@@ -29,8 +29,8 @@ N 80 -860 40 -860 {lab=pb}
 C {lab_pin.sym} 40 -860 0 0 {name=l2 lab=pb}
 N 120 -860 160 -860 {lab=vdd}
 C {lab_pin.sym} 160 -860 0 1 {name=l3 lab=vdd}
-T {Tail: lvt, 1.8x the bias reference, 2 uA at tt} 200 -890 0 0 0.25 0.25 {}
-T {Long L for output resistance} 200 -865 0 0 0.25 0.25 {}
+T {Tail: lvt, 5.5x the bias reference, 5.8 uA at tt} 200 -890 0 0 0.25 0.25 {}
+T {L = 4 for output resistance} 200 -865 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -640 0 0 {name=M1
 W=48
 L=12
@@ -92,7 +92,7 @@ C {lab_pin.sym} 1040 -860 0 0 {name=l14 lab=pg}
 N 1120 -860 1160 -860 {lab=vdd}
 C {lab_pin.sym} 1160 -860 0 1 {name=l15 lab=vdd}
 T {Load mirror: lvt keeps pg above the M7 cascode} 1240 -890 0 0 0.25 0.25 {}
-T {Long L, 4.3 uA at tt} 1240 -865 0 0 0.25 0.25 {}
+T {L = 4 keeps pg's gate area small, 4.8 uA at tt} 1240 -865 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -680 0 0 {name=M9C
 W=30
 L=0.5
@@ -256,7 +256,7 @@ N 1120 50 1120 90 {lab=vss}
 C {lab_pin.sym} 1120 90 0 0 {name=l48 lab=vss}
 N 1100 20 1060 20 {lab=vss}
 C {lab_pin.sym} 1060 20 0 0 {name=l49 lab=vss}
-T {Folding sinks: 5.2 uA each, long L for matching} 1240 -170 0 0 0.25 0.25 {}
+T {Folding sinks: 7.7 uA each, long L for matching} 1240 -170 0 0 0.25 0.25 {}
 T {Degeneration holds their gm down} 1240 -145 0 0 0.25 0.25 {}
 T {for offset and noise} 1240 -120 0 0 0.25 0.25 {}
 N 120 -830 120 -740 {lab=tail}
@@ -305,3 +305,36 @@ mult=1}
 C {lab_pin.sym} 440 -10 0 0 {name=l60 lab=cx}
 C {lab_pin.sym} 440 50 0 0 {name=l61 lab=f2}
 C {lab_pin.sym} 420 20 0 0 {name=l62 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -600 -640 0 0 {name=MDUM1
+W=24
+L=12
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N -580 -610 -580 -570 {lab=f1}
+C {lab_pin.sym} -580 -570 0 0 {name=lmdum1d lab=f1}
+N -580 -670 -580 -710 {lab=f1}
+C {lab_pin.sym} -580 -710 0 0 {name=lmdum1s lab=f1}
+N -620 -640 -660 -640 {lab=tail}
+C {lab_pin.sym} -660 -640 0 0 {name=lmdum1g lab=tail}
+N -580 -640 -540 -640 {lab=tail}
+C {lab_pin.sym} -540 -640 0 1 {name=lmdum1b lab=tail}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -640 0 0 {name=MDUM2
+W=24
+L=12
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N -380 -610 -380 -570 {lab=f2}
+C {lab_pin.sym} -380 -570 0 0 {name=lmdum2d lab=f2}
+N -380 -670 -380 -710 {lab=f2}
+C {lab_pin.sym} -380 -710 0 0 {name=lmdum2s lab=f2}
+N -420 -640 -460 -640 {lab=tail}
+C {lab_pin.sym} -460 -640 0 0 {name=lmdum2g lab=tail}
+N -380 -640 -340 -640 {lab=tail}
+C {lab_pin.sym} -340 -640 0 1 {name=lmdum2b lab=tail}
+T {Pair's end dummies, off with their gates on the tail} -660 -540 0 0 0.25 0.25 {}

@@ -5,12 +5,14 @@ V {}
 S {}
 E {}
 T {Push-pull second stage with active LHP zero} -120 -480 0 0 0.5 0.5 {}
-T {Gm2: 26 uA at tt; the current raises P1 = Gmb1/Cz} 150 -360 0 0 0.25 0.25 {}
+T {Gm2: 16 uA at tt; the current raises P1 = Gmb1/Cz} 150 -360 0 0 0.25 0.25 {}
 T {push-pull from the stage-1 load mirror} 460 -360 0 0 0.25 0.25 {}
-T {Gmb1 through Rz: zero at 1/(Rz*Cz) near 370 kHz,
+T {Gmb1 through Rz: zero at 1/(Rz*Cz) near 1.4 MHz,
 P1 = Gmb1/Cz and P2 = 1/(Rz*Cpb) set the LFL margin at 1 nF} 150 -60 0 0 0.25 0.25 {}
 T {Gmb2:Gmb1 = 2:3} 460 -60 0 0 0.25 0.25 {}
-T {Rz 380 kOhm, Cz 1.15 pF as four 12 um MIM units} -260 -20 0 0 0.25 0.25 {}
+T {Rz 380 kOhm, Cz 0.29 pF as one 12 um MIM unit} -260 -20 0 0 0.25 0.25 {}
+T {M11 at L = 2 like M16, which is twelve of it} -260 -250 0 0 0.25 0.25 {}
+T {M13, M14 as 3.5 um units at L = 0.25: little gate area on v2 and vx} -260 -160 0 0 0.25 0.25 {}
 C {iopin.sym} -240 -420 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -240 -390 0 0 {name=p2 lab=vss}
 C {ipin.sym} -240 -350 0 0 {name=p3 lab=o1}
@@ -38,10 +40,10 @@ N 120 -200 300 -200 {lab=v2}
 N 300 -200 300 -100 {lab=v2}
 N 300 -100 380 -100 {lab=v2}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -100 0 0 {name=M13
-W=9
+W=3.5
 L=0.25
 nf=1
-mult=1
+mult=3
 model=nfet_01v8
 spiceprefix=X
 }
@@ -70,10 +72,10 @@ spiceprefix=X}
 N -100 -30 -100 0 {lab=vss}
 C {lab_pin.sym} -100 0 0 0 {name=l7 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=M14
-W=6
+W=3.5
 L=0.25
 nf=1
-mult=1
+mult=2
 model=nfet_01v8
 spiceprefix=X
 }
