@@ -244,15 +244,24 @@ def fit_step(table, t1, t2, low, high):
         "drive_min": o1_rest - o1_high,
         "drive_collapse": o1_rest - cm_rest,
     }
-    if not figures["drive_max"] > figures["drive_collapse"] > 0 > figures["drive_min"]:
-        raise FitError("the first stage's output does not pass the current buffer's level on the rising edge, "
-                       "or does not rise on the falling edge")
+    if not figures["drive_max"] > 0 > figures["drive_min"] or figures["drive_collapse"] <= 0:
+        raise FitError("the first stage's output does not fall on the rising edge, or does not rise on the falling "
+                       "edge, or rests below the current buffer's level")
 
     # Slew of the node: to the collapse level, halfway on past it, and back up on the falling edge
-    reach = crossing_time(times, o1, t1, t2, cm_rest, -1.0)
-    figures["slew_up"] = (o1_rest - cm_rest) / (reach - t1)
-    middle = (cm_rest + o1_low) / 2
-    figures["slew_collapsed"] = (cm_rest - middle) / (crossing_time(times, o1, reach, t2, middle, -1.0) - reach)
+    if figures["drive_max"] > figures["drive_collapse"]:
+        reach = crossing_time(times, o1, t1, t2, cm_rest, -1.0)
+        figures["slew_up"] = (o1_rest - cm_rest) / (reach - t1)
+        middle = (cm_rest + o1_low) / 2
+        figures["slew_collapsed"] = (cm_rest - middle) / (crossing_time(times, o1, reach, t2, middle, -1.0) - reach)
+
+    # A clamp that holds the node above the current buffer's level leaves no collapse: slew to 80 % of the
+    # clamped swing, and put the collapse level at the clamp, where the model never passes it
+    else:
+        level = o1_rest - 0.8 * figures["drive_max"]
+        figures["slew_up"] = 0.8 * figures["drive_max"] / (crossing_time(times, o1, t1, t2, level, -1.0) - t1)
+        figures["slew_collapsed"] = figures["slew_up"]
+        figures["drive_collapse"] = figures["drive_max"]
     level = o1_rest + 0.8 * (o1_high - o1_rest)
     figures["slew_down"] = (level - o1_rest) / (crossing_time(times, o1, t2, times[-1], level, 1.0) - t2)
 

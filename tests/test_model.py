@@ -195,6 +195,28 @@ def test_large_step_known_answer(tmp_path):
     assert close(result["i_sink_max"], I_SINK)
 
 
+def test_large_step_clamped_above_the_buffer(tmp_path):
+    # A clamp at 0.60 V holds o1 above the buffer's level: no collapse, the slew runs to 80 % of the clamped swing
+    path = step_file(tmp_path / "large.dat")
+    rows = [line.split() for line in path.read_text().splitlines()[1:]]
+    clamped = [[float(x) for x in row] for row in rows]
+    for row in clamped:
+        row[3] = max(row[3], 0.60)
+    write(path, ["time", "v(vout)", "i(vsense)", "v(xdut.xc.o1)", "v(xdut.xc.cm)"], clamped)
+    result = fit.fit_step(measure.read_table(path), 20e-6, 60e-6, 0.2, 0.7)
+    assert close(result["drive_max"], REST - 0.60)
+    assert close(result["drive_collapse"], result["drive_max"])
+    assert close(result["slew_up"], 0.4e6)
+    assert close(result["slew_collapsed"], result["slew_up"])
+
+
+def test_large_step_resting_below_the_buffer_fails(tmp_path):
+    path = step_file(tmp_path / "large.dat")
+    path.write_text(path.read_text().replace(f" {CM_REST:.10e}", f" {REST + 0.1:.10e}"))
+    with pytest.raises(fit.FitError):
+        fit.fit_step(measure.read_table(path), 20e-6, 60e-6, 0.2, 0.7)
+
+
 def test_large_step_falling_first_fails(tmp_path):
     with pytest.raises(fit.FitError):
         fit.fit_step(measure.read_table(step_file(tmp_path / "large.dat", falling_first=True)), 20e-6, 60e-6, 0.2, 0.7)
