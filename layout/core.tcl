@@ -24,7 +24,7 @@ array set mos {
     mci   {pfet_01v8_lvt  4     4    1}
     md    {nfet_01v8_lvt  1     0.5  1}
     mc    {nfet_01v8_lvt  10    0.5  10}
-    mr    {pfet_01v8_lvt  0.42  2    1}
+    mr    {pfet_01v8_lvt  0.42  2.5  1}
     msk   {nfet_01v8      20    16   1}
 }
 

@@ -8,9 +8,9 @@ T {Constant-gm bias} -360 -760 0 0 0.5 0.5 {}
 T {Beta multiplier, K = 4, in weak inversion} -20 -680 0 0 0.25 0.25 {}
 T {gm of the weak-inversion devices it biases tracks 1/Rb} -20 -658 0 0 0.25 0.25 {}
 T {About 1 uA a branch at tt} -20 -636 0 0 0.25 0.25 {}
-T {Start-up: MSN holds su low once n1 runs,} -420 -180 0 0 0.25 0.25 {}
+T {Start-up: MSN, twice MN1, holds su low once n1 runs,} -420 -180 0 0 0.25 0.25 {}
 T {so MS is off with its gate at ground} -420 -158 0 0 0.25 0.25 {}
-T {MSP is a weak pull-up, 0.5 to 0.75 uA, that turns MS on} -420 -136 0 0 0.25 0.25 {}
+T {MSP is a weak pull-up, 0.4 to 0.8 uA, that turns MS on} -420 -136 0 0 0.25 0.25 {}
 T {while n1 is still near ground} -420 -114 0 0 0.25 0.25 {}
 T {Replica of the stage-1 sinks at} 1020 -60 0 0 0.25 0.25 {}
 T {1/8 width, shorter degeneration} 1020 -38 0 0 0.25 0.25 {}
@@ -300,7 +300,7 @@ C {lab_pin.sym} -600 -400 0 0 {name=l47 lab=vss}
 N -520 -370 -520 -330 {lab=su}
 C {lab_pin.sym} -520 -330 0 0 {name=l48 lab=su}
 C {sky130_fd_pr/nfet_01v8.sym} -540 -260 0 0 {name=MSN
-W=20
+W=40
 L=2
 nf=1
 mult=1

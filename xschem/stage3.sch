@@ -8,8 +8,8 @@ T {Class-AB output stage with o1 clamp} 0 -420 0 0 0.5 0.5 {}
 T {Gmf: 12x M11 at the same L, so about 185 uA at tt} 300 -270 0 0 0.25 0.25 {}
 T {L = 2 like M11; Vsg near 0.92 V leaves the load cascode room} 300 -245 0 0 0.25 0.25 {}
 T {GmL: about 3.3 mS at 185 uA (tt), Vdsat under 0.11 V at ff_hot} 300 -20 0 0 0.25 0.25 {}
-T {o1 clamp: MC lifts o1 once M16 would source about 3x its quiescent current} 640 -460 0 0 0.25 0.25 {}
-T {MR is a narrow replica of M16 (same L); cg = VDD - Vsg(MR) + Vgs(MD)} 640 -435 0 0 0.25 0.25 {}
+T {o1 clamp: MC lifts o1 once M16 would source several times its quiescent current} 640 -460 0 0 0.25 0.25 {}
+T {MR: a narrow replica of M16, at L = 2.5 to hold MC about 60 mV further off in quiescence; cg = VDD - Vsg(MR) + Vgs(MD)} 640 -435 0 0 0.25 0.25 {}
 T {I(MR) = I(MSK) - I(MCI): four nb units less one pb unit, about 3.4 uA} 640 -410 0 0 0.25 0.25 {}
 T {RSK: the bias degeneration at a quarter of its squares, on the 1.41 um kit width} 640 -385 0 0 0.25 0.25 {}
 T {MC like MD at 10x, so it sources about 10 uA at the clamp level} 640 60 0 0 0.25 0.25 {}
@@ -23,7 +23,7 @@ C {ipin.sym} -120 -140 0 0 {name=p7 lab=pb}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -200 0 0 {name=M16
 W=72
 L=2
-nf=1
+nf=12
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -41,7 +41,7 @@ C {lab_pin.sym} 280 -100 0 1 {name=l4 lab=out}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M15
 W=120
 L=0.5
-nf=1
+nf=10
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -85,7 +85,7 @@ N 720 -130 720 -90 {lab=cr}
 C {lab_pin.sym} 720 -90 0 0 {name=l14 lab=cr}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -300 0 0 {name=MR
 W=0.42
-L=2
+L=2.5
 nf=1
 mult=1
 model=pfet_01v8_lvt
