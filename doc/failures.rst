@@ -410,7 +410,9 @@ After the dummies and the mirror changed, offset_sigma_ends read 3.13 mV at ss_c
 its 30 samples, from 2.25 mV before. With the extracted deck held fixed, neither change moves any
 sample by more than 0.1 mV: the extractor had reordered the devices, and with them the draws of the
 fixed seeds. Over 210 seeds the same deck gives 2.47 mV at ss_cold and 0.7 V and 2.23 mV at tt, and
-seeds 1 to 30 are the highest of the seven blocks of 30 at both points. A sensitivity run puts about
+seeds 1 to 30 are the highest of the seven blocks of 30 at both points. On the final drawing, with
+the clamp's replica at L = 2.5, the row reads 3.04 mV, and 210 seeds give 2.46 and 2.23 mV, with
+blocks of 30 from 1.78 to 3.04 mV. A sensitivity run puts about
 four fifths of the variance on the load mirror M9 and M10 (14/4). Three attempts on the schematic, 120
 samples at tt against 2.46 mV for the kept sizing:
 
