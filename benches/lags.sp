@@ -15,18 +15,18 @@ lsense vfb vout 1e9
 csense vfb 0 1
 vinj cmo vout dc 0 ac 1
 
-* node names of the extracted core; v2 is xcore.x2.v2 on the schematic
+* node names of the extracted core, where stage 2's v2 is x2_v2
 .control
 set num_threads=1
-save v(vout) v(cmo) v(xcore.cm) v(xcore.o1) v(xcore.v2) v(xcore.o3)
+save v(vout) v(cmo) v(xcore.cm) v(xcore.o1) v(xcore.x2_v2) v(xcore.o3)
 ac dec 80 100k 100meg
 let t = -v(vout)/v(cmo)
 let re = real(t)
 let im = imag(t)
 let r1 = v(xcore.cm)/v(cmo)
 let r2 = v(xcore.o1)/v(xcore.cm)
-let r3 = v(xcore.v2)/v(xcore.o1)
-let r4 = v(xcore.o3)/v(xcore.v2)
+let r3 = v(xcore.x2_v2)/v(xcore.o1)
+let r4 = v(xcore.o3)/v(xcore.x2_v2)
 let r5 = v(vout)/v(xcore.o3)
 let cmo_cm_re = real(r1)
 let cmo_cm_im = imag(r1)

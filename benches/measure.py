@@ -390,10 +390,11 @@ def loop(table, options):
     return figures, notes
 
 
-# Phase of each link of the local loop against its ideal element, at the loop's first crossover.
-# A link into a capacitive node (o1, o3, out) ideally integrates, cm is a resistive node fed through Cm,
-# and v2 is resistive; the sign follows each device's inversion.
-LINKS = (("cmo", "cm", 90), ("cm", "o1", -90), ("o1", "v2", 180), ("v2", "o3", 90), ("o3", "out", 90))
+# Phase of each link of the local loop against an ideal element, at the loop's first crossover.
+# Node voltage ratios include every path into a node, so a link is not one device alone. cm is taken as a
+# resistive node fed through Cm, the other links as integrators of the sign they show at the crossover,
+# so that ideal links leave a margin of 90 degrees.
+LINKS = (("cmo", "cm", 90), ("cm", "o1", -90), ("o1", "v2", -90), ("v2", "o3", 90), ("o3", "out", 90))
 
 
 def lags(table, options):

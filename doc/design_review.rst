@@ -3,8 +3,9 @@ Design review
 
 This table holds every finding of the plan's review (A to I), of the second review of the plan
 (R2-1 to R2-3), of the review of the first circuit (J to N), of the reviews of the changes made
-since (P1 to P6 for the class-AB proposal, Q1 to Q8 for the circuit as built), and of the review of
-the drawn core (R to U). Each row gives the case
+since (P1 to P6 for the class-AB proposal, Q1 to Q8 for the circuit as built), of the review of
+the drawn core (R to U), of the review of the output-stage attempts (V to Y) and of the review of the
+o1 clamp and the new start-up (CL1 to CL5). Each row gives the case
 that fails, its severity, the fix or the reason for none, and the test or run that covers it.
 
 Unless a row says otherwise, figures come from ``signoff run signoff/refbuf.toml`` on the extracted
@@ -235,43 +236,97 @@ simulated directly with the kit's models.
      - The reasons are given in the datasheet's current split.
      - Datasheet.
    * - R
-     - The output stage runs at 95 uA at tt (69 to 131 uA over the locked corners), half of its
-       200 uA budget, and its current is set through M12 (L = 2) against M9 (L = 12), a ratio of
-       unlike devices.
+     - The output stage ran at 95 uA at tt, half of its 200 uA budget, set through M12 (L = 2)
+       against M9 (L = 12), a ratio of unlike devices.
      - Medium
-     - Not fixed. Resizings that set the output near 200 uA by like devices broke the offset, the
-       outer margin or the 1 nF local loop (design failures, "Output stage at its budget and a
-       faster loop", attempts 1 to 4). The split table of the datasheet shows the specification's
-       column beside the measured one, with the reasons.
-     - Project row output_quiescent (160 to 240 uA at tt, from a transient), not met and listed as
-       pending with its figure.
+     - Fixed. M16 is twelve copies of M11 (6/2), so the output follows M11's current by a ratio of
+       like devices, and M12 (13.5/2) against the loads (14/4) is the one unlike ratio left, whose
+       spread the datasheet's current split records.
+     - output_quiescent met on the extraction: 181 uA at tt.
    * - S
-     - Gmf is a quarter of GmL, so the full step into 10 nF winds o1 to its floor, overshoots and
-       settles in 27.3 us at ss_cold.
+     - Gmf was a quarter of GmL, so the full step into 10 nF wound o1 to its floor, overshot and
+       settled in 27.3 us at ss_cold.
      - High
-     - Not fixed. A matched Gmf (attempt 4 of the same note) settles the full step in 13.8 us but
-       overshoots more. An o1 clamp near its operating range is the remaining fix.
-     - Project rows full_step (10 nF, at most 25 us) and slew_overshoot (1 and 10 nF, at most
-       10 %), both listed as pending with their figures (27.3 us at ss_cold, 23.7 to 29.1 % at
-       10 nF); full_step_small_load met; slew_rate (stretch) printed.
+     - Fixed by the o1 clamp (finding X) and M16 at 72/2.
+     - full_step met (13.3 us worst, ss_cold), slew_overshoot met (8.6 % worst, fs_hot, 10 nF),
+       full_step_small_load met (3.3 us). The slew stretch row is printed as missed (0.051 to
+       0.078 V/us), because the clamp limits the sourcing current.
    * - T
-     - The local loop's poles P2 and P3 leave no room to raise GmL or GBW without losing the 1 nF
+     - The local loop's poles P2 and P3 left no room to raise GmL or GBW without losing the 1 nF
        local loop.
      - High
-     - Partly fixed. The drawn zero network lost about 9 degrees at 1 nF to couplings of a few fF
-       onto vx and v2 and to the cm trunk crossing C1 and C2. Cz, the Cm rows and the vx and v2
-       tracks were redrawn (design failures, "Wiring on the zero network"), which raised the
-       extracted 1 nF local loop from 49.4 to 55.0 degrees worst. The sizing trials located the
-       remaining limit on v2 (the active zero's network, damped by the output conductance on v2)
-       and on the pg pole, which the offset ties to the load area. The datasheet gives the local
-       loop's crossover and margin and the estimated P1 to P3 per corner.
-     - lfl_margin met on the extraction (55.0 degrees worst, fs_hot, 1 nF); phase_margin and the
-       gain margin at 10 nF in the datasheet; kickback_small_load and kickback_rebound pending.
+     - Fixed by the resizing of findings V and W. Cz at one unit, C2 at two and C1 at 13 set the
+       local loop; the drawn zero network keeps vx and v2 away from the signal tracks, and a quiet
+       line now separates the o1 and o3 tracks (design failures, "o1 beside o3 in the channel").
+       The extraction still costs the 1 nF local loop about 4 degrees against the schematic.
+     - lfl_margin met on the extraction (46.3 degrees worst, ss_cold, 1 nF, 0.7 V); the datasheet
+       gives the lag of each link at the 1 nF crossover per corner (make lags).
    * - U
-     - GBW at 10 nF is 0.19 to 0.29 MHz against the paper's 0.95 MHz, and the 1 nF packets of one
-       sign are not recovered.
+     - GBW at 10 nF was 0.19 to 0.29 MHz against the paper's 0.95 MHz, and the 1 nF packets of one
+       sign were not recovered.
      - High
-     - Not fixed. Attempt 2 reached 0.31 to 0.38 MHz and recovered the 1 nF packets, at an offset
-       sigma of 6.1 to 7.1 mV.
-     - loop bench (unity-gain bandwidth per corner at 1 and 10 nF in the datasheet);
-       kickback_small_load pending.
+     - Fixed by the resizing. The rebound after a packet is still 45 to 79 %.
+     - bandwidth_10n met (410 to 550 kHz), kickback_small_load met (2.28 us worst, ss_cold, 1 nF);
+       kickback_rebound pending with four recorded attempts.
+   * - V
+     - Stage 2's lag at the 1 nF crossover came from the conductance at v2 multiplying Cz: o1 to v2
+       lagged 24.5 to 26.5 degrees in trial A.
+     - High
+     - Cz at one unit, C2 at two units, M13 and M14 at L = 0.25, C1 at 13 units. The mirror is drawn
+       as 3.5 um units, also in the schematic, because 3 um units cost 0.95 dB of gain margin against
+       the single devices of the schematic.
+     - lfl_margin and gain_margin at 1, 3.3 and 10 nF met on the extraction; lag per link in the
+       datasheet (make lags).
+   * - W
+     - The pg pole and the current buffer's magnitude limited the outer margin and P3.
+     - High
+     - Loads at 14/4, the tail at 22/4, M7 and M8 at 10/0.5, R1 and R2 at 75 um, the sinks at 60/16.
+       The pair's end dummies hung about 1 pF on f1 and f2 and now have their gates on the tail.
+     - gain_margin met on the extraction (10.06 dB worst, ff_hot, 10 nF, 0.2 V); offset_sigma met
+       (2.67 mV at tt); offset_sigma_ends pending at 3.04 mV, with 2.46 mV over 210 seeds.
+   * - X
+     - The full step wound o1 to its floor, and a plain NMOS follower from pb missed ss_cold.
+     - High
+     - An o1 clamp whose level tracks M16's source-gate voltage: a narrow replica MR at a set
+       current and a diode MD drive MC, ten copies of MD, from vdd onto o1.
+     - slew_overshoot and full_step met at every corner on the extraction.
+   * - Y
+     - Raising o1 left the load cascode M9C out of saturation at fs_hot (-37.5 mV in trial C3).
+     - Medium
+     - M9C and M10C at 30/0.5 and the cascode bias diode MP4 at 4.5/8.
+     - make headroom at every corner at 0.2 and 0.7 V, schematic (the datasheet's headroom table).
+   * - CL1
+     - M15 at W = 120 in one finger has no model in the kit's binned library, so a deck built on
+       that library stops at every corner.
+     - High
+     - M15 and M16 carry their drawn finger counts (10 and 12) in the schematic.
+     - LVS (signoff run signoff/core.toml) matches the fingers; the project's benches use the kit's
+       continuous models.
+   * - CL2
+     - The clamp caps the current the output can source: 0.24 to 0.50 mA steady before the output
+       drops 10 mV, and the rising slew into 10 nF is 0.030 to 0.063 V/us (schematic, MR at L = 2).
+     - Medium
+     - Partly fixed. MR at L = 2.5 moves the clamp level down by about 60 mV, which raised the slew
+       to 0.051 to 0.078 V/us and shortened the full step, with the overshoot still under 10 %. A
+       steady load current is outside the specification, whose load is charge packets; the
+       datasheet gives the sourcing limit.
+     - slew_overshoot, full_step and the slew stretch row on the extraction.
+   * - CL3
+     - MC leaked 45 to 59 nA in quiescence at fs with the kit's binned library, an offset of about
+       2 mV, and up to 365 nA under mismatch. With the continuous models the leak was 2 to 8 nA.
+     - Medium
+     - MR at L = 2.5 holds MC 10 to 25 times further off: 0.1 to 0.45 nA over the four corners and
+       fs and ff at -40 C (schematic).
+     - offset_sigma and offset_sigma_ends; the clamp's quiescent current in the datasheet.
+   * - CL4
+     - MSP's pull-up (0.81 to 0.92 uA at ff, -40 C, 1.9 V) is about as strong as MN1's branch, so
+       under mismatch su rose to 1.19 V and MS began to conduct.
+     - Medium
+     - MSN at twice MN1's width (40/2), so that it can sink about twice the pull-up.
+     - start_up and start_up_small_load at every corner, both ramps; su at 9 to 15 mV in
+       operation (schematic).
+   * - CL5
+     - The figures handed to the review were wrong (output current, C1 at 3.85 pF).
+     - Low
+     - The datasheet's figures come from the runs named beside them.
+     - Datasheet.

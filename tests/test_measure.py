@@ -800,7 +800,7 @@ def test_unknown_kind_and_option(tmp_path):
 # Local-loop lags
 
 LINK_NAMES = ["cmo_cm", "cm_o1", "o1_v2", "v2_o3", "o3_out"]
-IDEAL = [90, -90, 180, 90, 90]
+IDEAL = [90, -90, -90, 90, 90]
 
 
 def lags_file(path, lags, crossover=5e6, margin=None, drop=None):
@@ -834,10 +834,11 @@ def test_lags_known_answer(tmp_path):
 
 
 def test_lags_lead_past_the_wrap(tmp_path):
-    # o1 to v2 leads by 10 degrees, so its phase of 190 is read as -170
-    lags = [5.0, 5.0, -10.0, 30.0, 10.0]
+    # o3 to out leads by 100 degrees, so its phase of 190 is read as -170
+    lags = [5.0, 5.0, 10.0, 30.0, -100.0]
     figures = passes("lags", lags_file(tmp_path / "l.dat", lags))
-    assert figures["lag_o1_v2_deg"] == pytest.approx(-10, abs=0.01)
+    assert figures["lag_o3_out_deg"] == pytest.approx(-100, abs=0.01)
+    assert figures["lfl_pm_deg"] == pytest.approx(140, abs=0.05)
 
 
 def test_lags_disagreeing_with_the_loop_fail(tmp_path):

@@ -5,8 +5,8 @@ charge packets of the comparators. It is a 1.8 V three-stage amplifier on SKY130
 unity-gain follower, with current-buffer Miller compensation and an active left-half-plane zero.
 Four blocks make it up: a constant-gm bias with start-up, a PMOS-input folded-cascode first stage
 with an embedded current buffer, a push-pull second stage that holds the active zero, and a
-push-pull output stage with a feedforward PMOS. The output stage is not class AB yet (see the
-pending list). A real-number SystemVerilog model, fitted at every corner, stands in for it in
+push-pull output stage with a feedforward PMOS, whose gate an o1 clamp keeps from winding up on a
+large step. The output stage is not class AB. A real-number SystemVerilog model, fitted at every corner, stands in for it in
 chip-level simulations.
 
 ```
@@ -34,32 +34,37 @@ real-number model, fitted on the extracted core at each corner by the `model` be
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Phase margin, 1 to 10 nF, 0.2 to 0.7 V | at least 45 deg | 60.8 deg | ff_hot, 10 nF, 0.2 V |
-| Unity-gain bandwidth, 10 nF | at least 80 kHz | 185 kHz | ss_cold, 0.7 V |
-| 1 % settling of 200 mV into 10 nF | at most 25 us | 19.1 us | ss_cold |
-| Static error from the best-fit line, 1.7 V | at most 0.5 mV | 0.017 mV | fs_hot |
-| Offset sigma, 30 samples | at most 3 mV | 2.07 mV | tt |
-| Quiescent power | at most 1.05 mW | 0.283 mW | tt |
-| Kickback recovery, 10 nF (function_tt) | at most 4.5 us | 2.76 us | tt |
-| Kickback recovery, 10 nF (function) | at most 4.5 us | 3.20 us | ss_cold |
-| Ringing 20 to 25 us after a 10 mV step | at most 0.1 mV | under 2e-5 mV | all |
-| Ready after a 2 us or 1 ms supply ramp | at most 50 us | 26.4 us | ss_cold, 2 us |
-| Model's 1 % settling time against the transistors' (model) | at most 15 % | 5.0 % | fs_hot |
-| Model's kickback recovery, 10 nF (model, project row) | at most 4.5 us | 2.46 us | tt |
-| Local loop margin, 1 to 10 nF, 0.2 to 0.7 V (project row) | at least 45 deg | 55.0 deg | fs_hot, 1 nF |
-| PSRR at 1 kHz (project row) | at least 60 dB | 68.1 dB | ss_cold, fs_hot |
-| Full-range step at 1 nF, 1 % settling (project row) | at most 25 us | 11.9 us | ss_cold |
-| Ready after a supply ramp at 1 nF (project row) | at most 50 us | 15.4 us | ss_cold |
-| Static error, 30 samples at fs_hot (project row) | at most 0.5 mV | 0.174 mV | fs_hot |
-| Offset sigma at 0.2 and 0.7 V (project row) | at most 3 mV | 2.25 mV | ss_cold, 0.7 V |
-| Phase margin, 30 samples (project row) | at least 45 deg | 57.4 deg | ff_hot, 10 nF |
-| Full-range step at 10 nF, 1 % settling (project row) | at most 25 us | 27.3 us, missed | ss_cold |
-| Overshoot of the full-range steps, 1 and 10 nF (project row) | at most 10 % | 29.1 %, missed | ss_cold, 10 nF, rising edge |
-| Output stage quiescent current at tt (project row) | 160 to 240 uA | 91.8 uA, missed | tt |
-| Kickback recovery, 1 and 3.3 nF (project row) | at most 4.5 us | not recovered, missed | tt and ss_cold at 1 nF |
-| Kickback rebound, 1 to 10 nF (project row) | at most 25 % | 97.2 %, missed | fs_hot, 1 nF |
-| Output noise at 10 kHz (stretch) | at most 200 nV/rtHz | 159 nV/rtHz | fs_hot |
-| Slew rate into 10 nF (stretch) | at least 0.15 V/us | 0.037 V/us, missed | ss_cold |
+| Phase margin, 1 to 10 nF, 0.2 to 0.7 V | at least 45 deg | 69.9 deg | ff_hot, 10 nF, 0.2 V |
+| Unity-gain bandwidth, 10 nF | at least 80 kHz | 410 kHz | ss_cold, 0.7 V |
+| 1 % settling of 200 mV into 10 nF | at most 25 us | 7.48 us | ss_cold |
+| Static error from the best-fit line, 1.7 V | at most 0.5 mV | 0.018 mV | fs_hot |
+| Offset sigma, 30 samples | at most 3 mV | 2.67 mV | tt |
+| Quiescent power | at most 1.05 mW | 0.452 mW | tt |
+| Kickback recovery, 10 nF (function_tt) | at most 4.5 us | 0.74 us | tt |
+| Kickback recovery, 10 nF (function) | at most 4.5 us | 0.81 us | ss_cold |
+| Ringing 20 to 25 us after a 10 mV step | at most 0.1 mV | under 1e-7 mV | all |
+| Ready after a 2 us or 1 ms supply ramp | at most 50 us | 22.2 us | ss_cold, 2 us |
+| Model's 1 % settling time against the transistors' (model) | at most 15 % | 5.1 % | ss_cold |
+| Model's kickback recovery, 10 nF (model, project row) | at most 4.5 us | 0.69 us | ss_cold |
+| Local loop margin, 1 to 10 nF, 0.2 to 0.7 V (project row) | at least 45 deg | 46.3 deg | ss_cold, 1 nF, 0.7 V |
+| Gain margin, 1 to 10 nF, 0.2 to 0.7 V (project row) | at least 10 dB | 10.06 dB | ff_hot, 10 nF, 0.2 V |
+| Unity-gain bandwidth at 10 nF (project row) | at least 400 kHz | 410 kHz | ss_cold, 0.7 V |
+| PSRR at 1 kHz (project row) | at least 60 dB | 72.8 dB | fs_hot |
+| Full-range step at 1 nF, 1 % settling (project row) | at most 25 us | 3.30 us | ss_cold |
+| Full-range step at 10 nF, 1 % settling (project row) | at most 25 us | 13.3 us | ss_cold |
+| Overshoot of the full-range steps, 1 and 10 nF (project row) | at most 10 % | 8.6 % | fs_hot, 10 nF |
+| Output stage quiescent current at tt (project row) | 160 to 240 uA | 181 uA | tt |
+| Kickback recovery, 1 and 3.3 nF (project row) | at most 4.5 us | 2.28 us | ss_cold, 1 nF |
+| Ready after a supply ramp at 1 nF (project row) | at most 50 us | 13.3 us | ss_cold |
+| Static error, 30 samples at fs_hot (project row) | at most 0.5 mV | 0.130 mV | fs_hot |
+| Phase margin, 30 samples (project row) | at least 45 deg | 68.5 deg | ff_hot, 10 nF |
+| Offset sigma at 0.2 and 0.7 V (project row) | at most 3 mV | 3.04 mV, missed | ss_cold, 0.7 V |
+| Kickback rebound, 1 to 10 nF (project row) | at most 25 % | 78.6 %, missed | ss_cold, 1 nF |
+| Output noise at 10 kHz (stretch) | at most 200 nV/rtHz | 96 nV/rtHz | fs_hot |
+| Slew rate into 10 nF (stretch) | at least 0.15 V/us | 0.051 V/us, missed | ss_cold |
+
+The offset row at the ends misses on the draw of its 30 fixed seeds: 210 seeds of the same deck give
+2.46 mV at ss_cold and 0.7 V (see the pending list).
 
 `signoff run signoff/core.toml` checks the drawn core: DRC and LVS pass, and its local-loop row
 waits for the bias to be drawn. What is not met or not built yet stands in `signoff/pending`, with
@@ -75,10 +80,10 @@ it.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| fault_c1_to_vss | C1's bottom plate on vss | psrr (49.9 dB at ss_cold) |
-| fault_rz_tenth | Rz drawn at a tenth of its length | phase_margin (-15.4 deg at ff_hot) |
-| fault_plain_miller | Cm's top plate on o1 (plain Miller) | model_recover, a model figure (7.34 us at ss_cold) |
-| fault_mirror_reversed | the 2:3 mirror of stage 2 wired 3:2 | LVS in signoff/core.toml; no simulated row fails (see the pending list) |
+| fault_c1_to_vss | C1's bottom plate on vss | psrr (58.2 dB at ss_cold) |
+| fault_rz_tenth | Rz drawn at a tenth of its length | phase_margin (37.7 deg at ss_cold, 10 nF) |
+| fault_plain_miller | Cm's top plate on o1 (plain Miller) | not caught by its model row any more: model_recover moves from 0.69 to 1.72 us at ss_cold against 4.5 us (pending list); the fault fails gain_margin, slew_overshoot and psrr on the transistors |
+| fault_mirror_reversed | the 2:3 mirror of stage 2 wired 3:2 | LVS in signoff/core.toml |
 
 ## Model
 
@@ -94,6 +99,7 @@ make            # write the netlists from the xschem sources and run the kickbac
 make layout     # draw the core with Magic into build/layout/core.gds
 make layout-png # redraw doc/core_layout.png from the GDS
 make headroom   # Vds - Vdsat of every MOSFET at every corner, reference at 0.2 and 0.7 V, in build/headroom/summary.txt
+make lags       # phase lag of each local-loop link at its 1 nF crossover, every corner, in build/lags/summary.txt
 make model-params    # fit the model at every corner on the extracted core into model/params
 make kickback-record # run the model for 2,000 packets at every corner, summary in doc/kickback_record.rst
 make plots      # draw the datasheet's plots at tt (installs matplotlib)
@@ -107,7 +113,7 @@ PDK under `PDK_ROOT`, Magic, Netgen, KLayout, Icarus Verilog (iverilog and vvp),
 python3 with pytest and numpy; `make plots` also installs matplotlib. `.ci/run` installs make and
 Icarus from Debian's packages where they are missing, and pytest and numpy from PyPI, and checks for
 the rest. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. Today it ends
-SIGNOFF OPEN, because every row that fails stands in `signoff/pending`.
+SIGNOFF OPEN, because every check that fails stands in `signoff/pending`.
 
 ## Layout of the repository
 
