@@ -349,7 +349,7 @@ The rebound follows the speed of the loops rather than the local loop's margin: 
 local loop's crossover rises and as GBW falls, which matches the undershoot of 1/(1 + T) with an
 inductive closed-loop output against the load. A lower GBW would cost bandwidth_10n. On the kept
 sizing the schematic gives 42.9 to 68.2 % (``signoff sim --schematic``) and the extraction 45.3 to
-78.5 %, worst at ss_cold and 1 nF (``signoff run signoff/refbuf.toml``). The row stays in the pending
+78.6 %, worst at ss_cold and 1 nF (``signoff run signoff/refbuf.toml``). The row stays in the pending
 list with these figures.
 
 Generated cells that share a name
@@ -425,3 +425,21 @@ samples at tt against 2.46 mV for the kept sizing:
 
 Each lowers the pg pole against the load's own gm, which the gain margin at ff_hot cannot spare. The
 row stays in the pending list with its figure and this analysis.
+
+o1 clamp on in quiescence
+-------------------------
+The review of the clamp ran the schematic on the kit's binned library and found MC carrying 45 to
+59 nA in quiescence at fs, about 2 mV of offset, and up to 365 nA under mismatch at fs, -40 C and
+1.7 V. On the continuous models that the benches use it carried 2 to 8 nA. MR, the replica of M16,
+sat at M16's own L, so the clamp level stood only a few tens of millivolts below o1 at rest. MR at
+L = 2.5 holds MC at 0.1 to 0.45 nA at every corner and at fs and ff at -40 C (schematic). The cost is
+a later clamp: the overshoot of the full step on the extraction rose to 8.6 % worst (fs_hot, 10 nF)
+and misses at two crossings (13.3 % at ss, 1.7 V, 85 C). MR at L = 3 left 10.4 % at ss_cold on the
+schematic, and L = 2.25 gave 8.2 and 10.3 % at the two crossings at five times the leak of L = 2.5.
+
+Start-up pull-up as strong as the reference
+-------------------------------------------
+The same review found MSP pulling su up with 0.81 to 0.92 uA at ff, -40 C and 1.9 V, against 0.92 to
+0.97 uA in MN1, whose copy MSN had to hold su low. Under mismatch su rose to 1.19 V in some samples
+and MS began to conduct. MSN is now twice MN1's width, and su sits at 9 to 15 mV in operation at every
+corner (schematic); start_up and start_up_small_load still pass at every corner.

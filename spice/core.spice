@@ -9,7 +9,7 @@ x1 vdd vss inp inn cm o1 pg nb pb pc stage1
 x2 vdd vss o1 pg o3 stage2
 x3 vdd vss o1 o3 out nb pb stage3
 
-* Cm 10.7 pF: top plate on the current-buffer node, bottom plate on cmo
+* Cm 11 pF: top plate on the current-buffer node, bottom plate on cmo
 xcm cm cmo sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mf=37 m=37
 
 * local-loop gain set by C1 on o1 and C2 on o3; each returns to the rail of the devices its node

@@ -7,10 +7,10 @@ E {}
 T {Push-pull second stage with active LHP zero} -120 -480 0 0 0.5 0.5 {}
 T {Gm2: 16 uA at tt; the current raises P1 = Gmb1/Cz} 150 -360 0 0 0.25 0.25 {}
 T {push-pull from the stage-1 load mirror} 460 -360 0 0 0.25 0.25 {}
-T {Gmb1 through Rz: zero at 1/(Rz*Cz) near 1.4 MHz,
+T {Gmb1 through Rz: zero at 1/(Rz*Cz) near 1.5 MHz,
 P1 = Gmb1/Cz and P2 = 1/(Rz*Cpb) set the LFL margin at 1 nF} 150 -60 0 0 0.25 0.25 {}
 T {Gmb2:Gmb1 = 2:3} 460 -60 0 0 0.25 0.25 {}
-T {Rz 380 kOhm, Cz 0.29 pF as one 12 um MIM unit} -260 -20 0 0 0.25 0.25 {}
+T {Rz about 365 kOhm in 23 segments, Cz 0.30 pF as one 12 um MIM unit} -260 -20 0 0 0.25 0.25 {}
 T {M11 at L = 2 like M16, which is twelve of it} -260 -250 0 0 0.25 0.25 {}
 T {M13, M14 as 3.5 um units at L = 0.25: little gate area on v2 and vx} -260 -160 0 0 0.25 0.25 {}
 C {iopin.sym} -240 -420 0 0 {name=p1 lab=vdd}

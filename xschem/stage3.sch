@@ -9,7 +9,7 @@ T {Gmf: 12x M11 at the same L, so about 185 uA at tt} 300 -270 0 0 0.25 0.25 {}
 T {L = 2 like M11; Vsg near 0.92 V leaves the load cascode room} 300 -245 0 0 0.25 0.25 {}
 T {GmL: about 3.3 mS at 185 uA (tt), Vdsat under 0.11 V at ff_hot} 300 -20 0 0 0.25 0.25 {}
 T {o1 clamp: MC lifts o1 once M16 would source several times its quiescent current} 640 -460 0 0 0.25 0.25 {}
-T {MR: a narrow replica of M16, at L = 2.5 to hold MC about 60 mV further off in quiescence; cg = VDD - Vsg(MR) + Vgs(MD)} 640 -435 0 0 0.25 0.25 {}
+T {MR: a narrow replica of M16, at L = 2.5 to hold MC further off in quiescence; cg = VDD - Vsg(MR) + Vgs(MD)} 640 -435 0 0 0.25 0.25 {}
 T {I(MR) = I(MSK) - I(MCI): four nb units less one pb unit, about 3.4 uA} 640 -410 0 0 0.25 0.25 {}
 T {RSK: the bias degeneration at a quarter of its squares, on the 1.41 um kit width} 640 -385 0 0 0.25 0.25 {}
 T {MC like MD at 10x, so it sources about 10 uA at the clamp level} 640 60 0 0 0.25 0.25 {}
