@@ -435,7 +435,7 @@ sat at M16's own L, so the clamp level stood only a few tens of millivolts below
 L = 2.5 holds MC at 0.1 to 0.45 nA at every corner and at fs and ff at -40 C (schematic). The cost is
 a later clamp: the overshoot of the full step on the extraction rose to 8.6 % worst (fs_hot, 10 nF)
 and misses at two crossings (13.3 % at ss, 1.7 V, 85 C). MR at L = 3 left 10.4 % at ss_cold on the
-schematic, and L = 2.25 gave 8.2 and 10.3 % at the two crossings at five times the leak of L = 2.5.
+schematic, and L = 2.25 gave 8.2 and 10.3 % at the two crossings at about four times the leak of L = 2.5.
 
 Start-up pull-up as strong as the reference
 -------------------------------------------
