@@ -201,6 +201,30 @@ def kickback(table, options):
     return figures, notes
 
 
+def crosstalk(table, options):
+    times = scale(table, "time")
+    t0 = options.t0
+    cover(times, t0 - 1e-6, t0 + 1e-6)
+
+    # The aggressor must take its packets, so a bench that lost them cannot pass as quiet
+    aggressor = column(table, f"v(vout{options.aggressor})")
+    reference = mean(times, aggressor, t0 - 1e-6, t0)
+    kick = max(abs(v - reference) for _, v in window(times, aggressor, t0, times[-1]))
+    if kick < 1e-6:
+        raise MeasureError(f"channel {options.aggressor} moves by {kick * 1e6:.3g} uV, so it takes no packet")
+
+    # Largest move of each quiet channel from its level before the first packet
+    figures = {}
+    for channel in options.quiet:
+        if channel == options.aggressor:
+            raise MeasureError(f"channel {channel} cannot be the aggressor and quiet")
+        vout = column(table, f"v(vout{channel})")
+        held = mean(times, vout, t0 - 1e-6, t0)
+        figures[f"xtalk_uv_ch{channel}"] = max(abs(v - held) for _, v in window(times, vout, t0, times[-1])) * 1e6
+    figures = {"xtalk_uv": max(figures.values()), **figures}
+    return figures, []
+
+
 def linearity(table, options):
     names = [options.x.lower()] if options.x else ["v(v-sweep)", "v-sweep", "vin", "v(vin)"]
     xs = column(table, *names)
@@ -481,6 +505,7 @@ def build_parser():
         return sub
 
     sub = add(kickback, "recovery from charge packets")
+    sub.add_argument("--channels", type=int, nargs="+", metavar="K", help="read v(voutK), keep the worst")
     sub.add_argument("--t0", type=float, default=20e-6)
     sub.add_argument("--period", type=float, default=5e-6)
     sub.add_argument("--packets", type=int, default=10)
@@ -503,6 +528,12 @@ def build_parser():
 
     sub = add(startup, "time to ready after power-up")
     sub.add_argument("--tramp", type=spice_number, required=True)
+    sub.add_argument("--channels", type=int, nargs="+", metavar="K", help="read v(voutK) and v(vinK), keep the worst")
+
+    sub = add(crosstalk, "largest move of the quiet channels while one takes packets")
+    sub.add_argument("--aggressor", type=int, required=True, metavar="K")
+    sub.add_argument("--quiet", type=int, nargs="+", required=True, metavar="K")
+    sub.add_argument("--t0", type=float, default=20e-6)
 
     sub = add(psrr, "supply rejection at chosen frequencies")
     sub.add_argument("--at", type=labelled, nargs="+", default=[labelled("1k"), labelled("100k")], metavar="FREQUENCY")
@@ -514,13 +545,36 @@ def build_parser():
     return parser
 
 
+def each_channel(table, options):
+    # Measure every channel as if it were the only one, and keep the worst of each figure
+    worst, notes = {}, []
+    for channel in options.channels:
+        view = dict(table)
+        view["v(vout)"] = column(table, f"v(vout{channel})")
+        if f"v(vin{channel})" in table:
+            view["v(vin)"] = table[f"v(vin{channel})"]
+        figures, channel_notes = options.function(view, options)
+        notes += [f"channel {channel}: {note}" for note in channel_notes]
+        for name, value in figures.items():
+            worst[f"{name}_ch{channel}"] = value
+            if name not in worst or worst[name] is not None and (value is None or value > worst[name]):
+                worst[name] = value
+    ordered = {name: value for name, value in worst.items() if "_ch" not in name}
+    ordered.update({name: value for name, value in worst.items() if "_ch" in name})
+    return ordered, notes
+
+
 def main(argv=None):
     options = build_parser().parse_args(argv)
     try:
         # Read a prefixed loop from its own record (lfl_ reads lfl.dat) rather than from the outer loop's file
         stem = getattr(options, "name", "").rstrip("_") or options.kind
         path = record_path(options.file, stem + ".dat")
-        figures, notes = options.function(read_table(path), options)
+        table = read_table(path)
+        if getattr(options, "channels", None):
+            figures, notes = each_channel(table, options)
+        else:
+            figures, notes = options.function(table, options)
     except MeasureError as error:
         sys.stderr.write(f"measure.py {options.kind}: {error}\n")
         return 1

@@ -855,3 +855,85 @@ def test_lags_missing_link_fails(tmp_path):
 def test_lags_without_crossing_fail(tmp_path):
     _, errors = fails("lags", lags_file(tmp_path / "l.dat", [4.0] * 5, crossover=1e3))
     assert "0 dB" in errors
+
+
+# Four channels
+
+def crosstalk_file(path, quiet, kick=2e-3, first=20_000, stop=70_000):
+    # Channel 1 takes packets; each quiet channel moves by its given amplitude in uV after the first packet
+    levels = {1: 0.45, 2: 0.2, 3: 0.45, 4: 0.7}
+    rows = []
+    for time in grid(stop, 25):
+        after = time > first
+        packet = (time - first) % 5_000 < 100 if after else False
+        row = [time * 1e-9, levels[1] - (kick if packet else 0.0)]
+        for channel in (2, 3, 4):
+            bump = quiet.get(channel, 0.0) * 1e-6 * math.sin(math.pi * ((time - first) % 5_000) / 5_000) if after else 0.0
+            row.append(levels[channel] + bump)
+        rows.append(row)
+    return write(path, ["time", "v(vout1)", "v(vout2)", "v(vout3)", "v(vout4)"], rows, number="{: .12e}")
+
+
+@pytest.mark.parametrize("quiet, worst", [({2: 30.0, 3: 10.0, 4: -20.0}, 30.0), ({2: 10.0, 3: -20.0, 4: 30.0}, 30.0)])
+def test_crosstalk_takes_the_worst_quiet_channel(tmp_path, quiet, worst):
+    figures = passes("crosstalk", crosstalk_file(tmp_path / "x.dat", quiet), "--aggressor", "1", "--quiet", "2", "3", "4")
+    assert figures["xtalk_uv"] == pytest.approx(worst, rel=2e-3)
+    for channel, amplitude in quiet.items():
+        assert figures[f"xtalk_uv_ch{channel}"] == pytest.approx(abs(amplitude), rel=2e-3)
+
+
+def test_crosstalk_without_packets_fails(tmp_path):
+    _, errors = fails("crosstalk", crosstalk_file(tmp_path / "x.dat", {2: 5.0}, kick=0.0),
+                      "--aggressor", "1", "--quiet", "2", "3", "4")
+    assert "no packet" in errors
+
+
+def test_crosstalk_missing_channel_fails(tmp_path):
+    path = crosstalk_file(tmp_path / "x.dat", {2: 5.0})
+    path.write_text(path.read_text().replace("v(vout4)", "v(vout9)", 1))
+    _, errors = fails("crosstalk", path, "--aggressor", "1", "--quiet", "2", "3", "4")
+    assert "v(vout4)" in errors
+
+
+def test_crosstalk_aggressor_cannot_be_quiet(tmp_path):
+    fails("crosstalk", crosstalk_file(tmp_path / "x.dat", {2: 5.0}), "--aggressor", "1", "--quiet", "1", "2")
+
+
+def test_crosstalk_record_starting_late_fails(tmp_path):
+    fails("crosstalk", crosstalk_file(tmp_path / "x.dat", {2: 5.0}), "--aggressor", "1", "--quiet", "2", "--t0", "0.5e-6")
+
+
+def two_channel_kickback(path, first, second):
+    one = kickback_file(path, first).read_text().splitlines()
+    two = kickback_file(path, second).read_text().splitlines()
+    rows = [a.split() + [b.split()[1]] for a, b in zip(one[1:], two[1:])]
+    return write(path, ["time", "v(vout1)", "v(vout2)"], [[float(x) for x in row] for row in rows])
+
+
+@pytest.mark.parametrize("slow", [1, 2])
+def test_kickback_channels_keep_the_slowest(tmp_path, slow):
+    quick, late = [(-4e-3, 0.3e-6)] * 10, [(-4e-3, 0.6e-6)] * 10
+    path = two_channel_kickback(tmp_path / "k.dat", late if slow == 1 else quick, quick if slow == 1 else late)
+    figures = passes("kickback", path, "--channels", "1", "2")
+    each = {channel: figures[f"recover_us_ch{channel}"] for channel in (1, 2)}
+    assert figures["recover_us"] == pytest.approx(max(each.values()))
+    assert each[slow] > each[3 - slow] * 1.5
+
+
+def test_kickback_channels_missing_one_fails(tmp_path):
+    path = two_channel_kickback(tmp_path / "k.dat", [(-4e-3, 0.3e-6)] * 10, [(-4e-3, 0.3e-6)] * 10)
+    _, errors = fails("kickback", path, "--channels", "1", "3")
+    assert "v(vout3)" in errors
+
+
+def test_startup_channels_keep_the_latest(tmp_path):
+    rows = []
+    for time in grid(130_000, 20):
+        seconds = time * 1e-9
+        vdd = 1.8 * min(seconds / 10e-6, 1.0)
+        vin = 1.2 * min(seconds / 10e-6, 1.0)
+        rows.append((seconds, vdd, follower(1.2, tau=2e-6)(seconds), vin, follower(1.2, tau=5e-6)(seconds), vin))
+    path = write(tmp_path / "u.dat", ["time", "v(vdd)", "v(vout1)", "v(vin1)", "v(vout2)", "v(vin2)"], rows)
+    figures = passes("startup", path, "--tramp", "10u", "--channels", "1", "2")
+    assert figures["ready_us_ch1"] == pytest.approx(2 * math.log(100), rel=5e-3)
+    assert figures["ready_us"] == pytest.approx(5 * math.log(100), rel=2e-3)
