@@ -9,6 +9,7 @@ PDK ?= sky130A
 CONFIG := signoff/refbuf.toml
 BLOCKS := bias stage1 stage2 stage3
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
+LAYOUTS := core bias
 JOBS ?= 3
 
 .PHONY: all netlists kickback headroom lags layout layout-png model-params kickback-record plots test signoff pending clean
@@ -78,14 +79,14 @@ plots: netlists layout layout-png
 	signoff sim $(CONFIG) model --corner tt --out build/plots/model
 	$(PYTHON) doc/plots.py --loop build/plots/loop --kickback build/plots/kickback --model build/plots/model --out doc
 
-# Draw the core from an empty cell. Magic gets no console input, so a script error ends the run
+# Draw each drawn block from an empty cell. Magic gets no console input, so a script error ends the run
 # instead of waiting at its prompt, and the GDS must be new.
-layout: build/layout/core.gds
+layout: $(LAYOUTS:%=build/layout/%.gds)
 
-build/layout/core.gds: layout/core.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	rm -f $@
-	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc layout/core.tcl </dev/null
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc $< </dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
 # Draw the picture of the core for the documents

@@ -12,6 +12,10 @@ signoff run signoff/refbuf.toml || status=1
 echo "== signoff run signoff/core.toml"
 signoff run signoff/core.toml || status=1
 
+# Check the drawn bias: DRC, LVS, extraction and its start-up
+echo "== signoff run signoff/bias.toml"
+signoff run signoff/bias.toml || status=1
+
 # Show what is not met or not built yet
 echo "== signoff/pending"
 cat signoff/pending || status=1
