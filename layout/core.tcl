@@ -49,9 +49,11 @@ array set caps {cm 37 c1 13 c2 2 cz 1}
 # The zero network's nodes (vx, v2) sit on the rail edge of the channel, away from the signal tracks,
 # with the quiet nb between them: a few fF across Rz cost the local loop degrees at 1 nF.
 # A quiet line also runs between o1 and o3 in both halves, since tens of fF between them bridge stage 2
-# and cost the local loop about 5 degrees at 1 nF against C2's two units
-set lower_tracks {vss vx nb v2 cs cr cg s3 s4 f1 f2 cx cm y7 y8 pg pb o1 vdd o3 out}
-set upper_tracks {o3 pb o1 pc n10 n9 pg f2 f1 inn inp tail vdd}
+# and cost the local loop about 5 degrees at 1 nF against C2's two units.
+# The bias lines keep to static neighbours: four cores share them, and 25 fF from o1 onto pb carried
+# one channel's kickback into the other three
+set lower_tracks {vss vx nb v2 cs cr pb cg s3 s4 f1 f2 cx cm y7 y8 pg o1 vdd o3 out}
+set upper_tracks {o3 inp o1 vdd pb pc n10 n9 pg f2 f1 inn tail}
 set track_pitch 0.8
 set cell_gap 2.0
 
