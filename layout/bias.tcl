@@ -4,7 +4,7 @@
 array set mos {
     mp    {pfet_01v8_lvt  4     4    2}
     mp4   {pfet_01v8_lvt  4.5   8    1}
-    msp   {pfet_01v8      0.42  20   1}
+    msp   {pfet_01v8      0.42  10   1}
     mn1   {nfet_01v8      20    2    2}
     mn2   {nfet_01v8      20    2    2}
     mn4   {nfet_01v8      20    2    2}
@@ -24,7 +24,7 @@ array set res [list \
 
 # Channel tracks, bottom to top: the lower serve the bottom row, the upper the top row
 set lower_tracks {vss nr s3 n1 pb su pc nb nc vdd}
-set upper_tracks {vss su pc nc nb pb n1 vdd}
+set upper_tracks {vss su sx pc nc nb pb n1 vdd}
 set track_pitch 0.8
 set cell_gap 2.0
 
@@ -297,14 +297,15 @@ fet mpb mp {nb vdd nc} pb
 fet mpc mp {nc vdd nb} pb
 fet mpd mp {pb vdd n1} pb
 
-# Place the pc diode and the start-up pull-up
+# Place the pc diode and the start-up pull-up, two L = 10 halves in series
 simple mp4 mp4 pc vdd pc
-simple msp msp su vdd vss
+simple msp msp sx vdd vss
+simple msp2 msp su sx vss
 set top_right [expr {$next_x - $cell_gap}]
 
 # Merge the wells of the row into one vdd well
 set row_height 0
-foreach name {mpa mpb mpc mpd mp4 msp} {
+foreach name {mpa mpb mpc mpd mp4 msp msp2} {
     select cell $name
     lassign [box values] x1 y1 x2 y2
     set row_height [expr {max($row_height, ($y2 - $y1) / 200.0)}]

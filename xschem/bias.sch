@@ -285,7 +285,7 @@ N 1660 -270 1660 -230 {lab=vss}
 N 1660 -300 1700 -300 {lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -540 -400 0 0 {name=MSP
 W=0.42
-L=20
+L=10
 nf=1
 mult=1
 model=pfet_01v8
@@ -297,7 +297,8 @@ N -520 -400 -480 -400 {lab=vdd}
 C {lab_pin.sym} -480 -400 0 1 {name=l46 lab=vdd}
 N -560 -400 -600 -400 {lab=vss}
 C {lab_pin.sym} -600 -400 0 0 {name=l47 lab=vss}
-N -520 -370 -520 -330 {lab=su}
+N -520 -370 -520 -350 {lab=sx}
+C {lab_pin.sym} -520 -350 0 0 {name=l60 lab=sx}
 C {lab_pin.sym} -520 -330 0 0 {name=l48 lab=su}
 C {sky130_fd_pr/nfet_01v8.sym} -540 -260 0 0 {name=MSN
 W=40
@@ -314,3 +315,20 @@ N -520 -260 -480 -260 {lab=vss}
 C {lab_pin.sym} -480 -260 0 1 {name=l50 lab=vss}
 N -520 -230 -520 -190 {lab=vss}
 C {lab_pin.sym} -520 -190 0 0 {name=l51 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -720 -400 0 0 {name=MSP2
+W=0.42
+L=10
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+N -700 -430 -700 -470 {lab=sx}
+C {lab_pin.sym} -700 -470 0 0 {name=l61 lab=sx}
+N -700 -370 -700 -330 {lab=su}
+C {lab_pin.sym} -700 -330 0 0 {name=l62 lab=su}
+N -740 -400 -780 -400 {lab=vss}
+C {lab_pin.sym} -780 -400 0 0 {name=l63 lab=vss}
+N -700 -400 -660 -400 {lab=vdd}
+C {lab_pin.sym} -660 -400 0 1 {name=l64 lab=vdd}
+T {MSP split in two: one L = 20 device has a negative Pclm at ss and stops a deck that checks models} -880 -520 0 0 0.25 0.25 {}
