@@ -2,7 +2,7 @@
 
 # MOSFET cells: model, total width of a cell, length, fingers
 array set mos {
-    mp    {pfet_01v8_lvt  4     4    2}
+    mp    {pfet_01v8_lvt  8     4    2}
     mp4   {pfet_01v8_lvt  4.5   8    1}
     msp   {pfet_01v8      0.42  10   1}
     mn1   {nfet_01v8      20    2    2}
@@ -15,11 +15,11 @@ array set mos {
 }
 
 # Resistor sizes: kit cell, width, total length, segments in series
-set rb_segment 7.5
-set rb_segments 6
+set rb_segment 22.02
+set rb_segments 2
 array set res [list \
     rb  [list res_high_po_0p35 0.35 [expr {$rb_segment * $rb_segments}] $rb_segments] \
-    r3  {res_high_po_0p69 0.69 57 6} \
+    r3  {res_high_po_0p69 0.69 55.88 2} \
 ]
 
 # Channel tracks, bottom to top: the lower serve the bottom row, the upper the top row
@@ -290,12 +290,11 @@ set row top
 set row_edge [expr {$channel_top + 1.5}]
 set next_x 0.0
 
-# Place the mirror as four two-finger cells sharing their sources, MP1 MP2 MP3 MP5 then back again.
-# Every device then has one finger in each half of the row and its centroid in the middle.
+# Place the mirror as two two-finger cells sharing their sources, MP1 and MP2 beside each other.
+# Each device is one 4 um finger, as in the schematic: 2 um fingers hold their threshold apart from
+# the tail's 11 um fingers and cost 9 % of the tail current.
 fet mpa mp {n1 vdd pb} pb
 fet mpb mp {nb vdd nc} pb
-fet mpc mp {nc vdd nb} pb
-fet mpd mp {pb vdd n1} pb
 
 # Place the pc diode and the start-up pull-up, two L = 10 halves in series
 simple mp4 mp4 pc vdd pc
@@ -305,7 +304,7 @@ set top_right [expr {$next_x - $cell_gap}]
 
 # Merge the wells of the row into one vdd well
 set row_height 0
-foreach name {mpa mpb mpc mpd mp4 msp msp2} {
+foreach name {mpa mpb mp4 msp msp2} {
     select cell $name
     lassign [box values] x1 y1 x2 y2
     set row_height [expr {max($row_height, ($y2 - $y1) / 200.0)}]

@@ -101,13 +101,13 @@ C {lab_pin.sym} 780 -300 0 0 {name=l16 lab=n1}
 C {lab_pin.sym} 900 -300 0 1 {name=l17 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 540 -170 2 0 {name=RB
 W=0.35
-L=45
+L=22.02
 model=res_high_po
 spiceprefix=X
 mult=1
 }
 C {lab_pin.sym} 260 -240 0 0 {name=l18 lab=nr}
-C {lab_pin.sym} 540 -100 0 0 {name=l19 lab=vss}
+C {lab_pin.sym} 540 -100 0 0 {name=l19 lab=rbm}
 C {lab_pin.sym} 600 -170 0 1 {name=l20 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -240 -300 0 0 {name=MS
 W=0.42
@@ -139,7 +139,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 1100 -170 2 0 {name=R3
 W=0.69
-L=57
+L=27.94
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -150,7 +150,7 @@ C {lab_pin.sym} 1020 -500 0 0 {name=l27 lab=pb}
 C {lab_pin.sym} 1140 -400 0 1 {name=l28 lab=nb}
 C {lab_pin.sym} 1140 -300 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} 1060 -240 0 0 {name=l30 lab=s3}
-C {lab_pin.sym} 1100 -100 0 0 {name=l31 lab=vss}
+C {lab_pin.sym} 1100 -100 0 0 {name=l31 lab=r3m}
 C {lab_pin.sym} 1160 -170 0 1 {name=l32 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 -500 0 0 {name=MP4
 W=4.5
@@ -237,7 +237,7 @@ N 460 -240 540 -240 {lab=nr}
 N 540 -240 660 -240 {lab=nr}
 N 660 -240 860 -240 {lab=nr}
 N 540 -240 540 -200 {lab=nr}
-N 540 -140 540 -100 {lab=vss}
+N 540 -140 540 -100 {lab=rbm}
 N 560 -170 600 -170 {lab=vss}
 N -220 -330 -220 -370 {lab=vdd}
 N -260 -300 -300 -300 {lab=su}
@@ -257,7 +257,7 @@ N 1100 -300 1140 -300 {lab=vss}
 N 1100 -270 1100 -240 {lab=s3}
 N 1100 -240 1100 -200 {lab=s3}
 N 1100 -240 1060 -240 {lab=s3}
-N 1100 -140 1100 -100 {lab=vss}
+N 1100 -140 1100 -100 {lab=r3m}
 N 1120 -170 1160 -170 {lab=vss}
 N 1380 -530 1380 -570 {lab=vdd}
 N 1380 -500 1420 -500 {lab=vdd}
@@ -332,3 +332,28 @@ C {lab_pin.sym} -780 -400 0 0 {name=l63 lab=vss}
 N -700 -400 -660 -400 {lab=vdd}
 C {lab_pin.sym} -660 -400 0 1 {name=l64 lab=vdd}
 T {MSP split in two: one L = 20 device has a negative Pclm at ss and stops a deck that checks models} -880 -520 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 540 -30 2 0 {name=RB2
+W=0.35
+L=22.02
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+N 540 -100 540 -60 {lab=rbm}
+N 540 0 540 40 {lab=vss}
+C {lab_pin.sym} 540 40 0 0 {name=lrb2m lab=vss}
+N 560 -30 600 -30 {lab=vss}
+C {lab_pin.sym} 600 -30 0 1 {name=lrb2b lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1100 -30 2 0 {name=R3B
+W=0.69
+L=27.94
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+N 1100 -100 1100 -60 {lab=r3m}
+N 1100 0 1100 40 {lab=vss}
+C {lab_pin.sym} 1100 40 0 0 {name=lr3bm lab=vss}
+N 1120 -30 1160 -30 {lab=vss}
+C {lab_pin.sym} 1160 -30 0 1 {name=lr3bb lab=vss}
+T {Rb and R3 as two segments each, as drawn, 0.5 um short of half the single piece: each extra pair of heads adds about a micron of body} 360 80 0 0 0.25 0.25 {}
