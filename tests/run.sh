@@ -16,6 +16,10 @@ signoff run signoff/core.toml || status=1
 echo "== signoff run signoff/bias.toml"
 signoff run signoff/bias.toml || status=1
 
+# Run the four channels on one bias, on the drawn cells
+echo "== signoff run signoff/refbuf4.toml"
+signoff run signoff/refbuf4.toml || status=1
+
 # Show what is not met or not built yet
 echo "== signoff/pending"
 cat signoff/pending || status=1
