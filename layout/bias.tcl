@@ -10,7 +10,8 @@ array set mos {
     mn4   {nfet_01v8      20    2    2}
     msn   {nfet_01v8      40    2    4}
     ms    {nfet_01v8      0.42  8    1}
-    mn3   {nfet_01v8      5     16   1}
+    mn3   {nfet_01v8      10    16   1}
+    mp5   {pfet_01v8_lvt  4     4    1}
     mn5   {nfet_01v8      0.5   4    1}
 }
 
@@ -19,7 +20,7 @@ set rb_segment 22.02
 set rb_segments 2
 array set res [list \
     rb  [list res_high_po_0p35 0.35 [expr {$rb_segment * $rb_segments}] $rb_segments] \
-    r3  {res_high_po_0p69 0.69 55.88 2} \
+    r3  {res_high_po_0p69 0.69 26.82 2} \
 ]
 
 # Channel tracks, bottom to top: the lower serve the bottom row, the upper the top row
@@ -290,11 +291,12 @@ set row top
 set row_edge [expr {$channel_top + 1.5}]
 set next_x 0.0
 
-# Place the mirror as two two-finger cells sharing their sources, MP1 and MP2 beside each other.
-# Each device is one 4 um finger, as in the schematic: 2 um fingers hold their threshold apart from
-# the tail's 11 um fingers and cost 9 % of the tail current.
+# Place MP1 and MP2 as one two-finger cell sharing its source, then MP3's two fingers and MP5.
+# Every finger is 4 um, as in the schematic: 2 um fingers hold their threshold apart from the tail's
+# 11 um fingers and cost 9 % of the tail current.
 fet mpa mp {n1 vdd pb} pb
-fet mpb mp {nb vdd nc} pb
+fet mpb mp {nb vdd nb} pb
+simple mp5 mp5 nc vdd pb
 
 # Place the pc diode and the start-up pull-up, two L = 10 halves in series
 simple mp4 mp4 pc vdd pc
@@ -304,7 +306,7 @@ set top_right [expr {$next_x - $cell_gap}]
 
 # Merge the wells of the row into one vdd well
 set row_height 0
-foreach name {mpa mpb mp4 msp msp2} {
+foreach name {mpa mpb mp5 mp4 msp msp2} {
     select cell $name
     lassign [box values] x1 y1 x2 y2
     set row_height [expr {max($row_height, ($y2 - $y1) / 200.0)}]

@@ -12,9 +12,9 @@ T {Start-up: MSN, twice MN1, holds su low once n1 runs,} -420 -180 0 0 0.25 0.25
 T {so MS is off with its gate at ground} -420 -158 0 0 0.25 0.25 {}
 T {MSP is a weak pull-up, 0.4 to 0.8 uA, that turns MS on} -420 -136 0 0 0.25 0.25 {}
 T {while n1 is still near ground} -420 -114 0 0 0.25 0.25 {}
-T {Replica of the stage-1 sinks at} 1020 -60 0 0 0.25 0.25 {}
-T {1/8 width, shorter degeneration} 1020 -38 0 0 0.25 0.25 {}
-T {Sinks carry about 5 uA at tt} 1020 -16 0 0 0.25 0.25 {}
+T {Replica of the stage-1 sinks at 1/6 width,} 1020 -60 0 0 0.25 0.25 {}
+T {2.2 uA, so nb charges four cores' sinks fast} 1020 -38 0 0 0.25 0.25 {}
+T {Sinks carry about 7.7 uA at tt} 1020 -16 0 0 0.25 0.25 {}
 T {lvt diode at W/L = 0.2 puts the} 1300 -60 0 0 0.25 0.25 {}
 T {load cascode gates about one} 1300 -38 0 0 0.25 0.25 {}
 T {Vdsat below the mirror} 1300 -16 0 0 0.25 0.25 {}
@@ -122,15 +122,15 @@ C {lab_pin.sym} -300 -300 0 0 {name=l22 lab=su}
 C {lab_pin.sym} -220 -230 0 0 {name=l23 lab=n1}
 C {lab_pin.sym} -180 -300 0 1 {name=l24 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 -500 0 0 {name=MP3
-W=4
+W=8
 L=4
-nf=1
+nf=2
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1080 -300 0 0 {name=MN3
-W=5
+W=10
 L=16
 nf=1
 mult=1
@@ -139,7 +139,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 1100 -170 2 0 {name=R3
 W=0.69
-L=27.94
+L=13.41
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -346,7 +346,7 @@ N 560 -30 600 -30 {lab=vss}
 C {lab_pin.sym} 600 -30 0 1 {name=lrb2b lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1100 -30 2 0 {name=R3B
 W=0.69
-L=27.94
+L=13.41
 model=res_high_po
 spiceprefix=X
 mult=1
