@@ -9,7 +9,7 @@ PDK ?= sky130A
 CONFIG := signoff/refbuf.toml
 BLOCKS := bias stage1 stage2 stage3
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
-LAYOUTS := core bias
+LAYOUTS := core bias refbuf4
 JOBS ?= 3
 
 .PHONY: all netlists kickback headroom lags layout layout-png model-params kickback-record plots test signoff pending clean
@@ -89,9 +89,13 @@ build/layout/%.gds: layout/%.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc $< </dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
-# Draw the picture of the core for the documents
-layout-png: build/layout/core.gds
+# Place the drawn core and bias in the four-channel top cell only once both are written
+build/layout/refbuf4.gds: build/layout/core.gds build/layout/bias.gds
+
+# Draw the pictures of the core and the four-channel top cell for the documents
+layout-png: build/layout/core.gds build/layout/refbuf4.gds
 	$(KLAYOUT) -zz -r layout/core_png.py -rd gds=build/layout/core.gds -rd png=doc/core_layout.png
+	$(KLAYOUT) -zz -r layout/core_png.py -rd gds=build/layout/refbuf4.gds -rd png=doc/refbuf4_layout.png
 
 # Run what CI runs
 test: netlists layout

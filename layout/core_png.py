@@ -1,4 +1,4 @@
-# Core layout picture
+# Layout picture
 
 import os
 import sys
@@ -16,7 +16,7 @@ def main():
     gds = globals().get("gds")
     png = globals().get("png")
     if not gds or not png:
-        sys.exit("core_png: give -rd gds=FILE -rd png=FILE")
+        sys.exit("core_png: give -rd gds=FILE -rd png=FILE, for the core or the four-channel top cell")
     if not os.path.isfile(gds):
         sys.exit(f"core_png: {gds} is missing; run make layout first")
 

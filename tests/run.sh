@@ -16,6 +16,10 @@ signoff run signoff/core.toml || status=1
 echo "== signoff run signoff/bias.toml"
 signoff run signoff/bias.toml || status=1
 
+# Check the four-channel top cell: DRC, LVS, extraction and crosstalk on its extraction
+echo "== signoff run signoff/refbuf4_layout.toml"
+signoff run signoff/refbuf4_layout.toml || status=1
+
 # Show what is not met or not built yet
 echo "== signoff/pending"
 cat signoff/pending || status=1
