@@ -36,6 +36,7 @@ array set res [list \
     r3   {res_high_po_1p41 1.41 38  2} \
     r4   {res_high_po_1p41 1.41 38  2} \
     rsk  {res_high_po_1p41 1.41 29  1} \
+    rnb  {res_xhigh_po_0p35 0.35 52 4} \
     rf1  {res_high_po_0p35 0.35 16  2} \
     rf2  {res_high_po_0p35 0.35 16  2} \
     rz   [list res_high_po_0p35 0.35 [expr {$rz_segment * 23}] 23] \
@@ -47,12 +48,12 @@ array set caps {cm 37 c1 13 c2 2 cz 1}
 
 # Channel tracks, bottom to top: the lower serve the bottom row, the upper the top row
 # The zero network's nodes (vx, v2) sit on the rail edge of the channel, away from the signal tracks,
-# with the quiet nb between them: a few fF across Rz cost the local loop degrees at 1 nF.
+# with the quiet nbi between them: a few fF across Rz cost the local loop degrees at 1 nF.
 # A quiet line also runs between o1 and o3 in both halves, since tens of fF between them bridge stage 2
 # and cost the local loop about 5 degrees at 1 nF against C2's two units.
 # The bias lines keep to static neighbours: four cores share them, and 25 fF from o1 onto pb carried
 # one channel's kickback into the other three
-set lower_tracks {vss vx nb v2 cs cr pb cg s3 s4 f1 f2 cx cm y7 y8 pg o1 vdd o3 out}
+set lower_tracks {vss vx nbi v2 cs cr pb cg nb s3 s4 f1 f2 cx cm y7 y8 pg o1 vdd o3 out}
 set upper_tracks {o3 inp o1 vdd pb pc n10 n9 pg f2 f1 inn tail}
 set track_pitch 0.8
 set cell_gap 2.0
@@ -344,10 +345,10 @@ set next_x 0.0
 set deepest 0.0
 
 # Place the folding sinks interdigitated, A B B A
-fet m3a m3 1 {f2 s3} nb [unit_width m3]
-fet m4a m4 1 {f1 s4} nb [unit_width m4]
-fet m4b m4 1 {f1 s4} nb [unit_width m4]
-fet m3b m3 1 {f2 s3} nb [unit_width m3]
+fet m3a m3 1 {f2 s3} nbi [unit_width m3]
+fet m4a m4 1 {f1 s4} nbi [unit_width m4]
+fet m4b m4 1 {f1 s4} nbi [unit_width m4]
+fet m3b m3 1 {f2 s3} nbi [unit_width m3]
 resistor r3 vss s3
 resistor r4 vss s4
 resistor rf1 f1 cm
@@ -380,8 +381,9 @@ simple m15 m15 out vss o3
 # Place the o1 clamp, MD and MC side by side in one orientation
 simple md md cg cr cg
 simple mc mc vdd o1 cg
-simple msk msk cr cs nb
+simple msk msk cr cs nbi
 resistor rsk vss cs
+resistor rnb nb nbi
 simple mci mci cg vdd pb
 set bottom_right $next_x
 set bottom_edge [expr {$row_edge - $deepest}]
