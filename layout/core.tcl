@@ -344,6 +344,9 @@ set row_edge -1.5
 set next_x 0.0
 set deepest 0.0
 
+# Start the row with nb's isolating resistor, so that the nb port sits at the channel's left end
+resistor rnb nb nbi
+
 # Place the folding sinks interdigitated, A B B A
 fet m3a m3 1 {f2 s3} nbi [unit_width m3]
 fet m4a m4 1 {f1 s4} nbi [unit_width m4]
@@ -383,7 +386,6 @@ simple md md cg cr cg
 simple mc mc vdd o1 cg
 simple msk msk cr cs nbi
 resistor rsk vss cs
-resistor rnb nb nbi
 simple mci mci cg vdd pb
 set bottom_right $next_x
 set bottom_edge [expr {$row_edge - $deepest}]

@@ -16,23 +16,25 @@ set band_right 720.0
 
 # Core taps: net, shift from the label along its track, lowest metal, strap width.
 # Every tap but nb is the via at the left end of its track, 0.2 um right of the label. nb's track runs
-# on to the left, clear of the core's joins, so that its strap crosses no o1 or o3 join.
+# on to the left, clear of the core's joins, so that its strap crosses no o1 or o3 join; its entry is
+# the tap's x in core coordinates rather than a shift, between the joins and the vdd strap.
 set core_taps {
     vdd  0.2 3 1.6
     vss  0.2 3 1.6
-    nb  -8.5 2 0.5
+    nb  -9.0 2 0.5
     pb   0.2 3 0.5
     pc   0.2 3 0.5
 }
 
-# Channel ports: core net, port, lane height and riser x in core coordinates, lane and riser widths.
+# Channel ports: core net, port, lane height above the out track and riser x in core coordinates,
+# lane and riser widths.
 # The lanes run on metal 4 over the upper channel, below the pc tap, and the risers run away from the
 # band to the pins, so no output passes a bias line. Each lane reaches a riser further out than the
 # lane below it, so that none crosses another.
 set channel_ports {
-    out {vout 17.0 334.0 0.5 1.0}
-    inp {vin  18.1 336.5 0.4 0.4}
-    inn {vfb  18.9 339.0 0.4 0.4}
+    out {vout 0.0 334.0 0.5 1.0}
+    inp {vin  1.1 336.5 0.4 0.4}
+    inn {vfb  1.9 339.0 0.4 0.4}
 }
 set pin_y -146.0
 
@@ -231,7 +233,8 @@ puts "refbuf4: strapping the cores"
 foreach k [dict keys $channels] {
     foreach {net shift level width} $core_taps {
         lassign [dict get $core_labels $net] label_x label_y
-        lassign [spot $k [expr {$label_x + $shift}] $label_y] x y
+        set tap_x [expr {$level == 2 ? $shift : $label_x + $shift}]
+        lassign [spot $k $tap_x $label_y] x y
         if {$level == 2} {
             lassign [spot $k $label_x $label_y] end_x
             hwire m2 $x $end_x $y 0.4
@@ -249,6 +252,7 @@ set core_right [lindex $core_bounds 2]
 foreach k [dict keys $channels] {
     dict for {net run} $channel_ports {
         lassign $run port lane riser lane_width riser_width
+        set lane [expr {[lindex [dict get $core_labels out] 1] + $lane}]
         lassign [dict get $core_labels $net] label_x label_y
         set tap_x [expr {$label_x + 0.2}]
         lassign [spot $k $tap_x $label_y] x y
