@@ -4,8 +4,9 @@ Design review
 This table holds every finding of the plan's review (A to I), of the second review of the plan
 (R2-1 to R2-3), of the review of the first circuit (J to N), of the reviews of the changes made
 since (P1 to P6 for the class-AB proposal, Q1 to Q8 for the circuit as built), of the review of
-the drawn core (R to U), of the review of the output-stage attempts (V to Y) and of the review of the
-o1 clamp and the new start-up (CL1 to CL5). Each row gives the case
+the drawn core (R to U), of the review of the output-stage attempts (V to Y), of the review of the
+o1 clamp and the new start-up (CL1 to CL5) and of the review of four buffers on one bias (FC1 to FC8,
+with FC9 found on the extraction). Each row gives the case
 that fails, its severity, the fix or the reason for none, and the test or run that covers it.
 
 Unless a row says otherwise, figures come from ``signoff run signoff/refbuf.toml`` on the extracted
@@ -330,3 +331,65 @@ simulated directly with the kit's models.
      - Low
      - The datasheet's figures come from the runs named beside them.
      - Datasheet.
+   * - FC1
+     - Four cores on one bias start slowly: after a 2 us ramp at ss_cold and 10 nF a channel was ready
+       after 47.5 us against 27.6 us alone, because nb charges about 48 pF of sink gates from 1.1 uA;
+       at 1 nF the outputs first rose together to about 0.85 V and overshot by up to 624 mV
+       (schematic).
+     - Medium
+     - The nb branch of the bias runs at twice its current with R3 halved, at the same level.
+     - start_up4 in signoff/refbuf4.toml at every corner, both ramps, 1 and 10 nF; the power-up
+       overshoot was not rerun after the change.
+   * - FC2
+     - A 200 mV step on one channel's reference moved the other three by 43 to 247 uV for 1 to 5 us
+       (schematic), through the shared bias.
+     - Medium
+     - Fixed. nb was the path; each core now takes nb through its own 300 kOhm into its sinks' gates.
+     - Printed row crosstalk_step in signoff/refbuf4.toml (limit 50 uV, at every corner, 1 and
+       10 nF).
+   * - FC3
+     - A channel shorted to a rail or with its input at a rail moves the others by up to 1.08 mV, and
+       an output shorted to vdd draws 28 to 29 mA through the shared rails; every channel recovers
+       when the fault is released (schematic).
+     - Low
+     - Not fixed: a shorted output is outside the specification. The datasheet tells you to tie an
+       unused channel's input to a level between 0.2 and 0.7 V.
+     - Datasheet.
+   * - FC4
+     - With ideal supplies the crosstalk row sees only the bias path; 1 Ohm and 1 nH on each rail
+       (assumed) gave 504 uV at 1 nF (schematic, tt).
+     - Medium
+     - Not modelled: the supply network and package are the user's. The row measures the coupling
+       through the shared bias and the drawn cells, and the datasheet says so.
+     - crosstalk in signoff/refbuf4.toml and on the top cell's extraction in
+       signoff/refbuf4_layout.toml.
+   * - FC5
+     - MSP, one 0.42/20 PMOS, has a negative Pclm at ss in the kit's model and stops a deck that
+       checks models.
+     - High
+     - MSP is two 0.42/10 halves in series.
+     - start_up and bias_ready at ss_cold; the project's decks suppress the model check, so this is
+       not caught by a row.
+   * - FC6
+     - The power row had no limit.
+     - Low
+     - Printed row power4 at four times the single buffer's 1.05 mW.
+     - power4 in signoff/refbuf4.toml.
+   * - FC7
+     - The recovery row was set at 10 nF only, and the slower 1 nF load was not tested.
+     - Low
+     - function4 runs at 1 and 10 nF, with the function row's 0.25 mV band.
+     - function4 in signoff/refbuf4.toml.
+   * - FC8
+     - A crosstalk figure taken as the difference of two runs on different time steps reads tens of
+       uV of interpolation.
+     - Low
+     - The crosstalk measurement compares each quiet channel with its own level before the first
+       packet, within one run.
+     - tests/test_measure.py (crosstalk cases).
+   * - FC9
+     - On the extraction the packets on one channel moved the others by 97 to 165 uV at 1 nF, because
+       the pb track ran beside o1 (25 fF).
+     - High
+     - The bias lines run only beside static tracks in the core's channel.
+     - crosstalk on both configurations (about 10 uV worst).

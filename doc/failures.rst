@@ -443,3 +443,51 @@ The same review found MSP pulling su up with 0.81 to 0.92 uA at ff, -40 C and 1.
 0.97 uA in MN1, whose copy MSN had to hold su low. Under mismatch su rose to 1.19 V in some samples
 and MS began to conduct. MSN is now twice MN1's width, and su sits at 9 to 15 mV in operation at every
 corner (schematic); start_up and start_up_small_load still pass at every corner.
+
+Bias lines beside moving tracks
+-------------------------------
+The first run of the four-channel macro on the extracted core put 97 to 165 uV on the quiet channels
+at 1 nF while one channel took the function row's packets (``signoff sim signoff/refbuf4.toml
+crosstalk``). On the schematic the same bench gives 2 to 11 uV. The quiet line chosen to part the o1
+and o3 tracks was pb, which then had 25 fF to o1, and o1 swings with every packet. A decoupling
+capacitor of 15 pF on pb brought the crosstalk to 26 uV but delayed start-up to 85 us, and a MOS
+capacitor on pb left 46 uV. The bias lines now run only beside static tracks (vdd, inp, the clamp's
+nodes), and the crosstalk fell to 10 uV at ss_cold and 1 nF with no other change.
+
+Drawn bias off its currents
+---------------------------
+The first drawing of the bias gave the tail's replica 18 % less current than the schematic at
+ss_cold, and bandwidth_10n fell to 338 kHz. Two differences, found by editing the extracted deck,
+carried it in about equal parts. Rb was drawn as six segments in series, and each extra pair of heads
+adds about a micron of body (10 %). The PMOS mirror was drawn in 2 um fingers against the schematic's
+single 4 um devices, and the narrow fingers hold their threshold apart from the tail's 11 um fingers
+(9 %). The mirror is now drawn in 4 um fingers, and Rb and R3 are two segments each, 0.5 um short of
+half the single piece, in the schematic as in the drawing. The drawn bias then matches the schematic
+within 0.2 %.
+
+Start-up of four cores on one nb
+--------------------------------
+With four cores, nb carries the gates of eight folding sinks and four clamp sinks, about 48 pF,
+charged from a 1.1 uA branch, and the channels were ready 46.6 us after a 2 us ramp at ss_cold and
+10 nF, against 50 us (47.5 us in the review on the schematic). The nb branch (MP3 and MN3) now runs at
+twice its current with R3 halved, so nb sits at the same level. The bias alone is ready in 6.5 us
+instead of 11.3 us at ss_cold. The review also found that MSP, a single 0.42/20 PMOS, has a negative
+Pclm at ss in the kit's model and stops any deck that checks models; it is now two 0.42/10 halves in
+series.
+
+A step on one channel reaches the others
+----------------------------------------
+A 200 mV step on one channel's reference moved the other three by up to 253 uV at ff_hot and 10 nF
+(extraction, ``signoff sim signoff/refbuf4.toml crossstep``), for 1 to 5 us. Ideal capacitors of
+200 pF on nb, pb or pc in turn showed the path: nb alone, where the stepped core's sinks inject
+through their gate capacitance. Each core now takes nb through its own 0.35 x 52 um of xhigh_po
+(about 300 kOhm) into its sinks' gates, about 12 pF, so that charge injected by one core stays on its
+own side of the resistor. On the schematic the step moved the others by 9.6 uV at ff_hot; noise,
+settling and the full step did not move, and start-up at ss_cold grew from 22 to 28 us.
+
+Four-channel taps after a change of the core
+--------------------------------------------
+The top cell's script tapped each core at fixed offsets from its port labels. Moving nb's track in
+the core shorted every channel's vin to its vout through a lane that now crossed the out track's via,
+and put nb's strap on the vdd strap. The lanes and the nb tap are now taken from the core's own
+labels, so that LVS and DRC pass again after the core changes.

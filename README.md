@@ -28,48 +28,56 @@ chip-level simulations.
 ## Results
 
 Every figure is the worst over the corners tt, ss_cold, ff_hot and fs_hot, from
-`signoff run signoff/refbuf.toml`. Transistor figures come from the extracted core, with the bias
-simulated from its schematic (the bias is not drawn yet). The two model rows come from the
-real-number model, fitted on the extracted core at each corner by the `model` bench.
+`signoff run signoff/refbuf.toml` on the extracted bias and core, except the four-channel rows, which
+come from `signoff run signoff/refbuf4.toml` and `signoff/refbuf4_layout.toml`. The two model rows
+come from the real-number model, fitted on the extracted cells at each corner by the `model` bench.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Phase margin, 1 to 10 nF, 0.2 to 0.7 V | at least 45 deg | 69.9 deg | ff_hot, 10 nF, 0.2 V |
-| Unity-gain bandwidth, 10 nF | at least 80 kHz | 410 kHz | ss_cold, 0.7 V |
-| 1 % settling of 200 mV into 10 nF | at most 25 us | 7.48 us | ss_cold |
+| Phase margin, 1 to 10 nF, 0.2 to 0.7 V | at least 45 deg | 68.5 deg | ff_hot, 10 nF, 0.2 V |
+| Unity-gain bandwidth, 10 nF | at least 80 kHz | 428 kHz | ss_cold, 0.7 V |
+| 1 % settling of 200 mV into 10 nF | at most 25 us | 7.63 us | ss_cold |
 | Static error from the best-fit line, 1.7 V | at most 0.5 mV | 0.018 mV | fs_hot |
-| Offset sigma, 30 samples | at most 3 mV | 2.67 mV | tt |
-| Quiescent power | at most 1.05 mW | 0.452 mW | tt |
-| Kickback recovery, 10 nF (function_tt) | at most 4.5 us | 0.74 us | tt |
-| Kickback recovery, 10 nF (function) | at most 4.5 us | 0.81 us | ss_cold |
-| Ringing 20 to 25 us after a 10 mV step | at most 0.1 mV | under 1e-7 mV | all |
-| Ready after a 2 us or 1 ms supply ramp | at most 50 us | 22.2 us | ss_cold, 2 us |
-| Model's 1 % settling time against the transistors' (model) | at most 15 % | 5.1 % | ss_cold |
-| Model's kickback recovery, 10 nF (model, project row) | at most 4.5 us | 0.69 us | ss_cold |
-| Local loop margin, 1 to 10 nF, 0.2 to 0.7 V (project row) | at least 45 deg | 46.3 deg | ss_cold, 1 nF, 0.7 V |
-| Gain margin, 1 to 10 nF, 0.2 to 0.7 V (project row) | at least 10 dB | 10.06 dB | ff_hot, 10 nF, 0.2 V |
-| Unity-gain bandwidth at 10 nF (project row) | at least 400 kHz | 410 kHz | ss_cold, 0.7 V |
-| PSRR at 1 kHz (project row) | at least 60 dB | 72.8 dB | fs_hot |
-| Full-range step at 1 nF, 1 % settling (project row) | at most 25 us | 3.30 us | ss_cold |
-| Full-range step at 10 nF, 1 % settling (project row) | at most 25 us | 13.3 us | ss_cold |
-| Overshoot of the full-range steps, 1 and 10 nF (project row) | at most 10 % | 8.6 % | fs_hot, 10 nF |
-| Output stage quiescent current at tt (project row) | 160 to 240 uA | 181 uA | tt |
-| Kickback recovery, 1 and 3.3 nF (project row) | at most 4.5 us | 2.28 us | ss_cold, 1 nF |
-| Ready after a supply ramp at 1 nF (project row) | at most 50 us | 13.3 us | ss_cold |
-| Static error, 30 samples at fs_hot (project row) | at most 0.5 mV | 0.130 mV | fs_hot |
-| Phase margin, 30 samples (project row) | at least 45 deg | 68.5 deg | ff_hot, 10 nF |
-| Offset sigma at 0.2 and 0.7 V (project row) | at most 3 mV | 3.04 mV, missed | ss_cold, 0.7 V |
-| Kickback rebound, 1 to 10 nF (project row) | at most 25 % | 78.6 %, missed | ss_cold, 1 nF |
+| Offset sigma, 30 samples | at most 3 mV | 1.94 mV | tt |
+| Quiescent power | at most 1.05 mW | 0.437 mW | tt |
+| Kickback recovery, 10 nF (function_tt) | at most 4.5 us | 0.77 us | tt |
+| Kickback recovery, 10 nF (function) | at most 4.5 us | 1.22 us | ss_cold |
+| Ringing 20 to 25 us after a 10 mV step | at most 0.1 mV | under 3e-6 mV | all |
+| Ready after a 2 us or 1 ms supply ramp | at most 50 us | 28.5 us | ss_cold, 2 us |
+| Model's 1 % settling time against the transistors' (model) | at most 15 % | 3.0 % | ff_hot |
+| Model's kickback recovery, 10 nF (model, project row) | at most 4.5 us | 0.73 us | ss_cold |
+| Local loop margin, 1 to 10 nF, 0.2 to 0.7 V (project row) | at least 45 deg | 47.8 deg | ss_cold, 1 nF, 0.7 V |
+| Gain margin, 1 to 10 nF, 0.2 to 0.7 V (project row) | at least 10 dB | 10.25 dB | ff_hot, 10 nF, 0.2 V |
+| Unity-gain bandwidth at 10 nF (project row) | at least 400 kHz | 428 kHz | ss_cold, 0.7 V |
+| PSRR at 1 kHz (project row) | at least 60 dB | 73.1 dB | fs_hot |
+| Full-range step at 1 nF, 1 % settling (project row) | at most 25 us | 3.31 us | ss_cold |
+| Full-range step at 10 nF, 1 % settling (project row) | at most 25 us | 14.0 us | ss_cold |
+| Overshoot of the full-range steps, 1 and 10 nF (project row) | at most 10 % | 8.4 % | fs_hot, 10 nF |
+| Output stage quiescent current at tt (project row) | 160 to 240 uA | 173 uA | tt |
+| Kickback recovery, 1 and 3.3 nF (project row) | at most 4.5 us | 2.31 us | ss_cold, 1 nF |
+| Ready after a supply ramp at 1 nF (project row) | at most 50 us | 17.9 us | ss_cold |
+| Static error, 30 samples at fs_hot (project row) | at most 0.5 mV | 0.153 mV | fs_hot |
+| Offset sigma at 0.2 and 0.7 V (project row) | at most 3 mV | 2.11 mV | ss_cold, 0.7 V |
+| Phase margin, 30 samples (project row) | at least 45 deg | 66.8 deg | ff_hot, 10 nF |
+| Kickback rebound, 1 to 10 nF (project row) | at most 25 % | 78.5 %, missed | ss_cold, 1 nF |
 | Output noise at 10 kHz (stretch) | at most 200 nV/rtHz | 96 nV/rtHz | fs_hot |
-| Slew rate into 10 nF (stretch) | at least 0.15 V/us | 0.051 V/us, missed | ss_cold |
+| Slew rate into 10 nF (stretch) | at least 0.15 V/us | 0.047 V/us, missed | ss_cold |
+| Bias ready after a 2 us ramp, under the core's loads (signoff/bias.toml) | at most 20 us | 6.5 us | ss_cold |
+| Four channels: crosstalk from one channel's packets, 1 and 10 nF | at most 50 uV | 10.0 uV (9.9 uV on the top cell) | ss_cold, 1 nF |
+| Four channels: every channel ready after a supply ramp | at most 50 us | 41.5 us | ss_cold, 10 nF, 2 us |
+| Four channels: every channel's kickback recovery, all taking packets | at most 4.5 us | 2.34 us | ss_cold, 1 nF |
+| Four channels: crosstalk from a 200 mV step (printed) | at most 50 uV | 19.9 uV | fs_hot, 1 nF |
+| Four channels: quiescent power (printed) | at most 4.2 mW | 2.52 mW | ff_hot |
 
-The offset row at the ends misses on the draw of its 30 fixed seeds: 210 seeds of the same deck give
-2.46 mV at ss_cold and 0.7 V (see the pending list).
+The offset rows read on the draws of their 30 fixed seeds; 210 seeds of the same decks give 2.39 mV at
+tt and 2.62 mV at ss_cold and 0.7 V (see the datasheet's Mismatch section).
 
-`signoff run signoff/core.toml` checks the drawn core: DRC and LVS pass, and its local-loop row
-waits for the bias to be drawn. What is not met or not built yet stands in `signoff/pending`, with
-its reason. The datasheet (doc/datasheet.rst) gives every corner, the current split, the headroom
-and mismatch records, the crossings, the layout and the model, with its plots.
+`signoff run signoff/core.toml` and `signoff run signoff/bias.toml` check the drawn blocks (DRC, LVS,
+extraction, the core's local loop on both extractions, the bias's start-up and its planted fault), and
+`signoff run signoff/refbuf4_layout.toml` the drawn four-channel cell. What is not met or not built
+yet stands in `signoff/pending`, with its reason. The datasheet (doc/datasheet.rst) gives every
+corner, the current split, the headroom and mismatch records, the crossings, the four-channel macro,
+the layouts and the model, with its plots.
 
 ## Planted faults
 
@@ -80,10 +88,11 @@ it.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| fault_c1_to_vss | C1's bottom plate on vss | psrr (58.2 dB at ss_cold) |
-| fault_rz_tenth | Rz drawn at a tenth of its length | phase_margin (37.7 deg at ss_cold, 10 nF) |
-| fault_plain_miller | Cm's top plate on o1 (plain Miller) | not caught by its model row any more: model_recover moves from 0.69 to 1.72 us at ss_cold against 4.5 us (pending list); the fault fails gain_margin, slew_overshoot and psrr on the transistors |
+| fault_c1_to_vss | C1's bottom plate on vss | psrr |
+| fault_rz_tenth | Rz drawn at a tenth of its length | phase_margin |
+| fault_plain_miller | Cm's top plate on o1 (plain Miller) | not caught by its model row any more: model_recover moves from about 0.7 to 1.7 us at ss_cold against 4.5 us (pending list); the fault fails gain_margin, slew_overshoot and psrr on the transistors |
 | fault_mirror_reversed | the 2:3 mirror of stage 2 wired 3:2 | LVS in signoff/core.toml |
+| fault_rb_half | Rb drawn with one of its two segments | LVS in signoff/bias.toml |
 
 ## Model
 
@@ -96,8 +105,8 @@ IP. The datasheet's Model section gives its equations, its fit and how to instan
 
 ```
 make            # write the netlists from the xschem sources and run the kickback bench at tt
-make layout     # draw the core with Magic into build/layout/core.gds
-make layout-png # redraw doc/core_layout.png from the GDS
+make layout     # draw the core, the bias and the four-channel cell with Magic into build/layout/
+make layout-png # redraw doc/core_layout.png and doc/refbuf4_layout.png from the GDS
 make headroom   # Vds - Vdsat of every MOSFET at every corner, reference at 0.2 and 0.7 V, in build/headroom/summary.txt
 make lags       # phase lag of each local-loop link at its 1 nF crossover, every corner, in build/lags/summary.txt
 make model-params    # fit the model at every corner on the extracted core into model/params
@@ -120,10 +129,10 @@ SIGNOFF OPEN, because every check that fails stands in `signoff/pending`.
 | Path | Contents |
 |---|---|
 | xschem/ | bias, stage1, stage2 and stage3 schematics and symbols, xschemrc |
-| spice/ | core.spice and refbuf.spice, the levels above the leaf cells |
-| benches/ | one ngspice deck a bench, measure.py, which reads their waveforms, headroom.py, which reads the operating point, quiescent.py, which finds the output devices in the netlist and averages their drain currents, and model.py with the decks in benches/model/, the model bench |
+| spice/ | core.spice, refbuf.spice and refbuf4.spice, the levels above the leaf cells |
+| benches/ | one ngspice deck a bench, measure.py, which reads their waveforms, bias_ready.py, which times the bias's start-up, headroom.py, which reads the operating point, quiescent.py, which finds the output devices in the netlist and averages their drain currents, and model.py with the decks in benches/model/, the model bench |
 | model/ | refbuf.sv (the model), tb_refbuf.sv (its testbench), fit.py (the parameter fit), record.py (the long kickback record), params/ (one fitted set a corner, written by `make model-params`) |
-| layout/ | core.tcl, the Magic script that draws the core, and core_png.py, which draws its picture |
-| signoff/ | refbuf.toml, the locked limits, core.toml (the drawn core), pending |
+| layout/ | core.tcl, bias.tcl and refbuf4.tcl, the Magic scripts that draw the core, the bias and the four-channel cell, and core_png.py, which draws their pictures |
+| signoff/ | refbuf.toml, the locked limits, core.toml and bias.toml (the drawn blocks), refbuf4.toml and refbuf4_layout.toml (four buffers on one bias), pending |
 | doc/ | datasheet, design review, design failures, kickback_record.rst (written by `make kickback-record`), the plots (made by `make plots`, doc/plots.py) and core_layout.png (made by `make layout-png`) |
 | tests/ | measurement, quiescent-current, fit, model and record tests, the null runs, and faults/ (deliberate test bugs as patches) |
