@@ -423,8 +423,9 @@ samples at tt against 2.46 mV for the kept sizing:
   2.08 mV, gain margin 9.92 dB (ff_hot, 10 nF).
 - Degeneration at 18 um and MP4 at 2.8/8: 2.26 mV, gain margin 9.97 dB.
 
-Each lowers the pg pole against the load's own gm, which the gain margin at ff_hot cannot spare. The
-row stays in the pending list with its figure and this analysis.
+Each lowers the pg pole against the load's own gm, which the gain margin at ff_hot cannot spare. On
+the drawn bias the row reads 2.11 mV worst on its seeds and passes, but 210 seeds now give 2.39 mV at
+tt and 2.62 mV at ss_cold and 0.7 V, with blocks of 30 up to 3.2 mV, so the margin rests on the draw.
 
 o1 clamp on in quiescence
 -------------------------
