@@ -7,12 +7,12 @@ KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 CONFIG := signoff/refbuf.toml
-BLOCKS := bias stage1 stage2 stage3
+BLOCKS := bias swbias stage1 stage1_rr stage2 stage3
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 LAYOUTS := core bias refbuf4
 JOBS ?= 3
 
-.PHONY: all netlists kickback headroom lags layout layout-png model-params kickback-record plots test signoff pending clean
+.PHONY: all netlists kickback headroom lags layout layout-png model-params kickback-record plots plots-rr test signoff pending clean
 
 all: netlists kickback
 
@@ -78,6 +78,14 @@ plots: netlists layout layout-png
 	  { test -s build/plots/kickback/spec/table.md && ! grep -q 'not measured' build/plots/kickback/spec/table.md; }
 	signoff sim $(CONFIG) model --corner tt --out build/plots/model
 	$(PYTHON) doc/plots.py --loop build/plots/loop --kickback build/plots/kickback --model build/plots/model --out doc
+
+# Draw the rail-to-rail variant's Gm1 and bandwidth against the input, from loop runs on its schematic.
+# The levels stop at 1.45 V, the top of the range at 1.7 V, so that every corner spans the same levels.
+RR_LEVELS := $(shell seq -s, 0.2 0.05 1.45)
+plots-rr: netlists
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	signoff sim signoff/refbuf_rr.toml gm1 -j $(JOBS) --samples 0 --at cload=10n --at vref=$(RR_LEVELS) --out build/plots/rr
+	$(PYTHON) doc/plots_rr.py --runs build/plots/rr --out doc
 
 # Draw each drawn block from an empty cell. Magic gets no console input, so a script error ends the run
 # instead of waiting at its prompt, and the GDS must be new.

@@ -12,7 +12,8 @@ from measure import MeasureError, Parser, record_path
 
 BOLTZMANN_OVER_CHARGE = 8.617333e-5
 FIELDS = ("vds", "vdsat", "vgs", "vth")
-Row = collections.namedtuple("Row", "margin path vds vdsat weak excluded")
+OPTIONAL = ("id",)
+Row = collections.namedtuple("Row", "margin path vds vdsat weak excluded idle")
 
 
 def read_listing(path):
@@ -38,7 +39,7 @@ def read_listing(path):
             raise MeasureError(f"{path} line {number} comes before any device")
         if words[0] == "model" and len(words) == 3 and words[1] == "=":
             continue
-        if len(words) != 2 or words[0] not in FIELDS:
+        if len(words) != 2 or words[0] not in FIELDS + OPTIONAL:
             raise MeasureError(f"{path} line {number} is not a device value: {line.strip()!r}")
         try:
             value = float(words[1])
@@ -81,18 +82,26 @@ def headroom(devices, options):
         # values, and a device run backwards is judged from the terminal that acts as its source.
         vds, vdsat = abs(values["vds"]), abs(values["vdsat"])
         weak = abs(values["vgs"]) < abs(values["vth"])
-        rows.append(Row(vds - max(vdsat, floor), path, vds, vdsat, weak, excluded))
+
+        # A device that carries next to no current at this level, as the idle pair of a rail-to-rail stage,
+        # is listed but not counted
+        idle = False
+        if options.idle is not None:
+            if "id" not in values:
+                raise MeasureError(f"--idle needs the drain current, and the listing gives none for {name}")
+            idle = abs(values["id"]) < options.idle
+        rows.append(Row(vds - max(vdsat, floor), path, vds, vdsat, weak, excluded, idle))
     if unused := [pattern for pattern in options.exclude if not any(matches(name, instance(name), pattern) for name in devices)]:
         raise MeasureError(f"--exclude {' '.join(unused)} matches no MOSFET")
-    counted = [row for row in rows if not row.excluded]
+    counted = [row for row in rows if not row.excluded and not row.idle]
     if not counted:
-        raise MeasureError("every MOSFET is excluded")
+        raise MeasureError("every MOSFET is excluded or idle")
 
     # Listing, worst first, then the excluded devices
     width = max(len(row.path) for row in rows)
     lines = [f"{'device':<{width}}  {'vds':>8}  {'vdsat':>8}  {'margin':>8}  mV, floor {floor * 1e3:.1f} mV"]
-    for row in sorted(rows, key=lambda row: (row.excluded, row.margin)):
-        marks = " ".join(word for word, flag in (("weak", row.weak), ("excluded", row.excluded)) if flag)
+    for row in sorted(rows, key=lambda row: (row.excluded or row.idle, row.margin)):
+        marks = " ".join(word for word, flag in (("weak", row.weak), ("idle", row.idle), ("excluded", row.excluded)) if flag)
         lines.append(f"{row.path:<{width}}  {row.vds * 1e3:8.1f}  {row.vdsat * 1e3:8.1f}  {row.margin * 1e3:8.1f}  {marks}".rstrip())
     return min(row.margin for row in counted) * 1e3, lines
 
@@ -115,6 +124,8 @@ def build_parser():
     parser.add_argument("--floor", type=float, default=4.0, help="least Vdsat, in kT/q (default 4)")
     parser.add_argument("--exclude", nargs="+", action="extend", default=[], metavar="PATTERN",
                         help="devices meant to be off or in triode, as xdut.xb.xms or *.xms")
+    parser.add_argument("--idle", type=float, metavar="AMPS",
+                        help="leave out devices whose drain current is below AMPS (the listing must give id)")
     parser.add_argument("--log", metavar="FILE", help="ngspice log of the run, checked for a false operating point")
     return parser
 
@@ -123,6 +134,8 @@ def main(argv=None):
     options = build_parser().parse_args(argv)
     try:
         path = record_path(options.file, "headroom.txt")
+        if options.idle is not None and not (math.isfinite(options.idle) and options.idle > 0):
+            raise MeasureError(f"--idle {options.idle:g} A is not a positive current")
         if not math.isfinite(options.temp) or options.temp <= -273.15:
             raise MeasureError(f"--temp {options.temp:g} C is not a temperature")
         if options.log:

@@ -225,24 +225,46 @@ def crosstalk(table, options):
     return figures, []
 
 
-def linearity(table, options):
-    names = [options.x.lower()] if options.x else ["v(v-sweep)", "v-sweep", "vin", "v(vin)"]
-    xs = column(table, *names)
-    ys = column(table, "v(vout)")
-    if len(xs) < 3:
-        raise MeasureError(f"{len(xs)} points, at least 3 are needed for a line fit")
-
-    # Least-squares line
+def line_error(xs, ys):
+    # Largest deviation from the least-squares line
     count = len(xs)
+    if count < 3:
+        raise MeasureError(f"{count} points, at least 3 are needed for a line fit")
     x_mean, y_mean = sum(xs) / count, sum(ys) / count
     spread = sum((x - x_mean) ** 2 for x in xs)
     if spread == 0:
         raise MeasureError("the input does not vary")
     slope = sum((x - x_mean) * (y - y_mean) for x, y in zip(xs, ys)) / spread
     offset = y_mean - slope * x_mean
+    return max(abs(y - offset - slope * x) for x, y in zip(xs, ys))
 
-    error = max(abs(y - offset - slope * x) for x, y in zip(xs, ys))
-    return {"err_mv": error * 1e3}, []
+
+def linearity(table, options):
+    names = [options.x.lower()] if options.x else ["v(v-sweep)", "v-sweep", "vin", "v(vin)"]
+    xs = column(table, *names)
+    ys = column(table, "v(vout)")
+    return {"err_mv": line_error(xs, ys) * 1e3}, []
+
+
+def ranges(table, options):
+    # Static error of a rail-to-rail follower over each input pair's own range. The midpoint is the one input
+    # level where the NMOS pair's current overtakes the PMOS pair's; the fits leave options.gap either side out.
+    xs = scale(table, "v-sweep")
+    ys = column(table, "v(vout)")
+    excess = [n - p for n, p in zip(column(table, "nmos_pair"), column(table, "pmos_pair"))]
+    rising = [index for index in range(1, len(xs)) if excess[index - 1] < 0 <= excess[index]]
+    if len(rising) != 1 or any(value < 0 for value in excess[rising[0]:]):
+        raise MeasureError(f"the NMOS pair overtakes the PMOS pair {len(rising)} times, exactly once is needed")
+    index = rising[0]
+    middle = crossing(xs[index - 1], excess[index - 1], xs[index], excess[index], 0)
+
+    figures = {"vmid_v": middle}
+    for name, low, high in (("err_low_mv", xs[0], middle - options.gap), ("err_high_mv", middle + options.gap, xs[-1])):
+        points = [(x, y) for x, y in zip(xs, ys) if low <= x <= high]
+        if len(points) < 3:
+            raise MeasureError(f"{len(points)} points from {low:g} to {high:g} V, at least 3 are needed for {name}")
+        figures[name] = line_error(*zip(*points)) * 1e3
+    return figures, []
 
 
 def edges(times, options, lead):
@@ -514,6 +536,9 @@ def build_parser():
 
     sub = add(linearity, "deviation from a straight line")
     sub.add_argument("--x", metavar="NAME")
+
+    sub = add(ranges, "deviation from a straight line over each input pair's own range")
+    sub.add_argument("--gap", type=float, default=0.15, help="input left out either side of the midpoint, V")
 
     for function, text in (settle, "step settling time"), (slew, "step slew rate"):
         sub = add(function, text)

@@ -45,21 +45,49 @@ def check_written(path):
         raise BenchError(f"{os.path.basename(path)} was not written")
 
 
-def write_decks(folder, header, netlist):
+# Each variant's top level, its outer-loop bench, and the lines of the model's own decks that place its core.
+# The rail-to-rail variant is fitted at the decks' 0.45 V, where its PMOS pair alone is on.
+VARIANTS = {
+    "refbuf": {"top": "refbuf.spice", "loop": "loop.sp", "edits": {}},
+    "rr": {
+        "top": "refbuf_rr.spice",
+        "loop": os.path.join("rr", "loop.sp"),
+        "edits": {
+            "lfl": [("xcore vdd 0 vin vfb vout cmo nb pb nc pc core\n",
+                     "xsw vdd 0 nb vsw swbias\nxcore vdd 0 vin vfb vout cmo nb pb nc pc vsw core_rr\n")],
+            "step": [("xdut vdd 0 vin vout vout refbuf\n", "xdut vdd 0 vin vout vout refbuf_rr\n")],
+            "loop": [(".include benches/rr/midpoint.inc\n",
+                      f".include {os.path.join(ROOT, 'benches', 'rr', 'midpoint.inc')}\n")],
+        },
+    },
+}
+
+
+def edit(name, text, edits):
+    for old, new in edits.get(name, []):
+        if text.count(old) != 1:
+            raise BenchError(f"the {name} deck holds {text.count(old)} copies of {old.strip()!r}, exactly one is needed")
+        text = text.replace(old, new)
+    return text
+
+
+def write_decks(folder, header, netlist, variant="refbuf"):
+    chosen = VARIANTS[variant]
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
     with open(os.path.join(folder, "includes.spice"), "w") as handle:
-        handle.write(f".include {header}\n.include {netlist}\n.include {os.path.join(ROOT, 'spice', 'refbuf.spice')}\n")
+        handle.write(f".include {header}\n.include {netlist}\n.include {os.path.join(ROOT, 'spice', chosen['top'])}\n")
 
     # The outer loop is the loop bench itself, on this run's cells
-    with open(os.path.join(ROOT, "benches", "loop.sp")) as handle:
+    top = f".include spice/{chosen['top']}\n"
+    with open(os.path.join(ROOT, "benches", chosen["loop"])) as handle:
         loop = handle.read()
-    if ".include spice/refbuf.spice\n" not in loop:
-        raise BenchError("benches/loop.sp no longer includes spice/refbuf.spice")
-    decks = {"loop": loop.replace(".include spice/refbuf.spice\n", ".include includes.spice\n")}
+    if top not in loop:
+        raise BenchError(f"benches/{chosen['loop']} no longer includes spice/{chosen['top']}")
+    decks = {"loop": edit("loop", loop.replace(top, ".include includes.spice\n"), chosen["edits"])}
     for name in ("lfl", "step"):
         with open(os.path.join(ROOT, "benches", "model", name + ".sp")) as handle:
-            decks[name] = handle.read()
+            decks[name] = edit(name, handle.read(), chosen["edits"])
     for name, text in decks.items():
         with open(os.path.join(folder, name + ".sp"), "w") as handle:
             handle.write(text)
@@ -97,7 +125,10 @@ def agreement(model, transistors):
     return 100 * abs(model - transistors) / transistors
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="model.py", description="Fit the model at one corner and compare it.")
+    parser.add_argument("--variant", choices=sorted(VARIANTS), default="refbuf")
+    options = parser.parse_args(argv)
     try:
         folder = os.environ["SIGNOFF_DIR"]
         header = os.environ["SIGNOFF_HEADER"]
@@ -108,7 +139,7 @@ def main():
 
     try:
         # Transistors: outer loop, local loop, the large step and the 200 mV step
-        simulate(folder, write_decks(folder, header, netlist))
+        simulate(folder, write_decks(folder, header, netlist, options.variant))
 
         # Fit, and build the model with this corner's parameters
         parameters = fit.fit_all(folder, cload=10e-9)

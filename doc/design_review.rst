@@ -5,8 +5,11 @@ This table holds every finding of the plan's review (A to I), of the second revi
 (R2-1 to R2-3), of the review of the first circuit (J to N), of the reviews of the changes made
 since (P1 to P6 for the class-AB proposal, Q1 to Q8 for the circuit as built), of the review of
 the drawn core (R to U), of the review of the output-stage attempts (V to Y), of the review of the
-o1 clamp and the new start-up (CL1 to CL5) and of the review of four buffers on one bias (FC1 to FC8,
-with FC9 found on the extraction). Each row gives the case
+o1 clamp and the new start-up (CL1 to CL5), of the review of four buffers on one bias (FC1 to FC8,
+with FC9 found on the extraction), of the review of the rail-to-rail and power-down plan (RR1 to RR4,
+with PD1 for the power-down variant, which is not built) and of the review of the rail-to-rail cells
+as drawn in their schematics (RR5 to RR9). Rows RR1 to RR9 take their figures from
+``signoff run signoff/refbuf_rr.toml`` on the schematics of the variant's cells. Each row gives the case
 that fails, its severity, the fix or the reason for none, and the test or run that covers it.
 
 Unless a row says otherwise, figures come from ``signoff run signoff/refbuf.toml`` on the extracted
@@ -393,3 +396,85 @@ simulated directly with the kit's models.
      - High
      - The bias lines run only beside static tracks in the core's channel.
      - crosstalk on both configurations (about 10 uV worst).
+   * - RR1
+     - Folding the NMOS pair into the loads moves pg, and with it the currents of stages 2 and 3, by 2
+       to 2.8 times across the input range.
+     - High
+     - MPA and MPB give n9 and n10 the NMOS pair's current, and MPC and MPE give the folds what the
+       PMOS pair gives up, each from its own mirror of the steered current.
+     - output_quiescent_range at 0.2 V and the midpoint (met, 0.97 to 1.04); lfl_margin_levels and
+       stability_levels at 1 nF; quiescent_power_top.
+   * - RR2
+     - Gm1 peaks where both pairs conduct, and the midpoint moves with the corner.
+     - High
+     - The NMOS pair starts only once MP0 has taken 0.55 of the tail, so Gm1 dips in the transition
+       instead of peaking. Every bench that runs at the midpoint finds it by a .dc sweep at its
+       corner (benches/rr/midpoint.inc).
+     - phase_margin_levels and gain_margin_levels at the midpoint, at 1, 3.3 and 10 nF
+       (met, worst 10.71 dB at the midpoint at ff_hot and 3.3 nF).
+   * - RR3
+     - An offset step across the transition breaks a static-error row over the whole range.
+     - Medium
+     - Static error is judged over each pair's own range, 0.15 V either side of the midpoint left
+       out, and the step is a row of its own.
+     - static_error_pmos_range, static_error_nmos_range, offset_step (met, 0.153 and 0.002 mV worst; step sigma 1.36 mV worst).
+   * - RR4
+     - M16 is in triode near the top of the range.
+     - High
+     - The range ends at VDD - 0.25 V. The kit's model still puts M16 in triode there (Vdsat 0.38 V
+       at tt, 0.49 V at ff_hot, against 0.25 V).
+     - headroom_top and output_quiescent_top, both open in signoff/pending with three recorded
+       attempts (design failures, M16 at the top of the range).
+   * - PD1
+     - The planted power-down fault and the held-load ready row cannot fail.
+     - Medium
+     - Recorded for the power-down variant, which is not built.
+     - None yet: the power-down variant is not part of the specification's items built here.
+   * - RR5
+     - The output stage's current falls to 0.70 of its 0.45 V value at ff_hot and 0.72 at fs_hot at
+       VDD - 0.25 V, because M16 is in triode (RR4).
+     - High
+     - None in the variant: the current is set by stage 2 and M16, which the variant shares with the
+       core of record. Widening M16 and M11 together meets the row but costs the local loop 5
+       degrees at ss_cold.
+     - output_quiescent_top and headroom_top, open (0.69 at ff_hot).
+   * - RR6
+     - Gain margin 9.5 dB at the midpoint at ff_hot and 3.3 nF, 9.1 dB inside the transition at
+       2.2 nF: the steering mirrors return lagging copies of the input's common mode.
+     - Medium
+     - The mirror gates take the diode's voltage through 300 kOhm and 4.6 pF (115 kHz).
+     - gain_margin_levels at the midpoint (met, worst 10.71 dB at the midpoint at ff_hot and 3.3 nF). The scan at 2.2 nF inside the
+       transition was run once on a scratch netlist: 10.5 dB at ff_hot.
+   * - RR7
+     - Static error over the PMOS pair's own range exceeds 0.5 mV in 6 of 30 mismatch samples at tt
+       and 10 of 30 at fs_hot, because the pair still gives up 20 to 40 % of the tail 0.15 V under the
+       midpoint and each sample's offset grows as Gm1 falls. At ss_cold the transition also reaches
+       into the specification's 0.2 to 0.7 V window.
+     - Medium
+     - None: the PMOS pair's inversion level sets how fast the tail is handed over (design failures,
+       static error under mismatch).
+     - static_error_pmos_range_mismatch at fs_hot, 30 samples, open (10 of 30 samples over 0.5 mV, worst 1.04 mV). The locked
+       static_error row is nominal and met.
+   * - RR8
+     - The core's gain margin is 8.5 dB at 0.2 V and 10 nF with slow transistors, 1.7 V, -40 C and
+       low passives, in refbuf as in the variant.
+     - Medium
+     - Not mended; it joins the core's crossing misses.
+     - Run once on the schematic by the review; listed under crossing_gain_margin in
+       signoff/pending.
+   * - RR9
+     - The start-up bench with a 1 ms ramp ran for hours at ff_hot in the review's own deck at a
+       reltol of 1e-5.
+     - Low
+     - The project's start-up bench records 150 us past the ramp with a step of at most 200 ns.
+     - start_up_ends at ff_hot with the 1 ms ramp (ran at every corner; ready at once after the 1 ms ramps).
+   * - RR10
+     - With the core's xhigh_po between nb and the sinks' gates, which carry no DC current, an
+       operating point of the variant's local-loop deck put nbi at 7e14 V and the output at 0 V (tt),
+       as the kit's notes warn for xhigh_po.
+     - Medium
+     - core_rr takes nb through high_po of the same 300 kOhm. The drawn core of record keeps its
+       xhigh_po, and none of refbuf's runs has shown the false point.
+     - model_agreement in signoff/refbuf_rr.toml (met at every corner, 9.3 % worst). Not covered for
+       the core of record, whose change would need the core redrawn.
+

@@ -492,3 +492,112 @@ The top cell's script tapped each core at fixed offsets from its port labels. Mo
 the core shorted every channel's vin to its vout through a lane that now crossed the out track's via,
 and put nb's strap on the vdd strap. The lanes and the nb tap are now taken from the core's own
 labels, so that LVS and DRC pass again after the core changes.
+
+Rail-to-rail: Gm1 peaking at the transition
+-------------------------------------------
+The first cut of stage1_rr fed the NMOS tail 1:1 from the steered current, with the NMOS pair at
+W/L 0.5. Both pairs then sit in moderate inversion, and two halves of each give more than one whole:
+the 10 nF bandwidth rose from 540 to 757 kHz at the midpoint at tt, and the gain margin at 10 nF fell
+to 7.8 dB at ff_hot and fs_hot (scratch netlist of the schematic, loop at 50 mV steps of the input).
+An NMOS tail at a third of the steered current, with the NMOS pair in weak inversion (48/4), cut the
+peak to 1.16 times but still left 9.7 dB at ff_hot.
+
+Rail-to-rail: offset in the NMOS range
+--------------------------------------
+With that third, the offset sigma at VDD - 0.25 V was 3.44 mV at tt (40 samples) and 4.05 mV at
+ss_cold (30 samples) against 3 mV, while the PMOS range gave 1.9 to 2.2 mV. A 1 mV shift on one
+gate at a time showed the loads M9 and M10 to be the largest term: 1.18 mV at the output per mV in the
+PMOS range and 1.90 mV in the NMOS range, where the NMOS pair's gm was 20 % lower. Loads of four times
+the area (28/8) brought the NMOS range to 2.09 mV but cost 1.5 to 2 dB of gain margin at 10 nF
+through the pole on pg, so the loads stay as in stage1. The NMOS pair now gets more current (its tail
+copies the steered current, less 0.55 of the tail), which brings the offset sigma at the top to
+1.67 mV at tt and 2.19 mV at ss_cold (``signoff run signoff/refbuf_rr.toml``, schematic, 30
+samples). The peak that this would cause is avoided
+by the dead zone below: the NMOS pair only starts once the PMOS pair has given up about half of the
+tail.
+
+Rail-to-rail: a dead zone that moved the loads
+----------------------------------------------
+The dead zone was first made by an NMOS sink from nb on the steered current's diode. The sources that
+refill the folds then followed only the part of the steered current above that sink, the folds lost
+the rest, and the loads carried 31 % more and the output stage 30 % more at the top (tt, scratch
+netlist). The folds now get their own mirror of the whole steered current (MNF, MPF), and the dead
+zone is made by MP0 and MP0H, which take a fixed share of the tail from the NMOS pair's tail and from
+its sources' diode. Both act on common-mode currents only. From 0.2 V to 0.1 V under the top the loads' current then
+moves by at most 11 % and the output stage's by at most 7 %, both at ss_cold (scratch netlist).
+
+Rail-to-rail: gain margin through the steering mirrors
+------------------------------------------------------
+The review of the cells found the gain margin at the midpoint 9.5 dB at ff_hot and 3.3 nF, and 9.1 dB
+inside the transition at 2.2 nF. The input's common mode moves the tail, the switch's current
+follows, and the mirrors return lagging copies of it to the folds and the NMOS pair, which cancel
+less and less towards the loop's crossover. With the mirror gates held at AC ground the margin came
+back to 10.2 dB. The three mirror gates now take the diode's voltage through 300 kOhm with 4.6 pF (115 kHz),
+which gave 10.5 dB at 2.2 nF and 10.1 dB at 3.3 nF at the midpoint at ff_hot (scratch netlist); the
+ends give 10.6 to 10.9 dB there. The first whole run still read 9.98 dB at the midpoint at ff_hot and
+10 nF, with the NMOS tail at 1.1 times the steered current. At 1.0 times it reads 10.77 dB there and
+10.71 dB at 3.3 nF, and the offset at the top stays under 2.2 mV.
+
+The filter's resistor was first 0.35 x 52 um of xhigh_po, as on nb. Between two nodes that carry no
+DC current it gave false operating points in the first whole run: a dc sweep at fs_hot put vout at
+0 V at 0.49 V of input (a static error of 469 mV), and loop, kickback, offset and headroom runs stopped
+on "out of range for ^" in the resistor's model. It is now 0.35 x 330 um of high_po, and the same
+cases run clean.
+
+Rail-to-rail: M16 at the top of the range
+-----------------------------------------
+At VDD - 0.25 V the output device M16 has 0.25 V across it against a Vdsat of 0.38 V at tt and 0.49 V
+at ff_hot in the kit's model, and the output stage's current falls to 0.70 of its value at 0.45 V at
+ff_hot and 0.72 at fs_hot (0.84 at tt), against 0.8. The stage-1 cell cannot change this: the
+current is set by M16's gate voltage, which stage 2 holds. Three attempts were made on scratch
+netlists of the schematic:
+
+#. The core of record's stage 3 (M16 72/2, M11 6/2): 0.70 at ff_hot, 0.72 at fs_hot.
+#. M16 and M11 both twice as wide, so that their ratio holds: 0.81 at ff_hot, 0.84 at fs_hot, but the
+   local loop at 1 nF falls from 52.8 to 47.7 degrees at ss_cold on the schematic, which the
+   extracted core's 48 degrees cannot absorb.
+#. Both three times as wide: 0.86 and 0.89, with the larger gate on o1 lowering the local loop
+   further.
+
+The variant reuses the core's stage 3, so the rows output_quiescent_top and headroom_top stay open
+until the output stage is resized for both products together.
+
+Rail-to-rail: static error under mismatch
+-----------------------------------------
+The review found the static error over the PMOS pair's own range within 0.5 mV on the nominal
+netlist (0.02 to 0.12 mV), but over 0.5 mV in 6 of 30 samples at tt (worst 0.94 mV) and 10 of 30 at
+fs_hot. The PMOS pair runs at a gm/Id of about 10 V^-1, so the steering follows the input by one
+e-fold in about 0.1 V, and at 0.15 V under the midpoint the pair still carries only 60 to 80 % of the
+tail. Its Gm1 is that much lower there, and a sample's offset, which the loads set, grows with it
+(from 5.06 mV at 0.2 V to 8.37 mV at 0.80 V in the worst sample). A sharper switch does not help, since
+the pair's own inversion sets the slope. The row static_error_pmos_range_mismatch holds this case
+and stays open.
+
+Operating points in one sweep
+-----------------------------
+A deck that stepped the input with alter and took an operating point at each level converged once
+on a false point (Gm1 of 6 uS instead of 26 uS at 0.65 V, tt), with no message besides a failed gmin
+step. That run had the xhigh_po filter resistor above. The Gm1 plot takes each level from its own run
+of the loop bench all the same.
+
+Rail-to-rail: nb's xhigh_po resistor
+------------------------------------
+With the core's 0.35 x 52 um of xhigh_po between nb and the sinks' gates, the model bench's local-loop
+deck at tt found an operating point with nbi at 7e14 V, nb at -0.91 V and the output at 0 V, and the
+fit stopped. The same resistor carries no DC current, as the filter's did. core_rr takes nb through
+0.35 x 330 um of high_po instead, about the same 300 kOhm, and the deck runs clean. The drawn core of
+record keeps its xhigh_po; none of refbuf's runs has shown this so far (design review, RR10).
+
+Rail-to-rail: start-up at the top of the range
+----------------------------------------------
+With the input at VDD - 0.25 V, the output must slew 1.45 V into 10 nF after the supply ramp, and at
+ss_cold it does so at about 0.04 V/us, the sourcing limit of the shared output stage that also leaves
+the slew stretch row unmet. Three attempts, each a whole run or a signoff sim on the schematic:
+
+#. NMOS tail at 1.1 times the steered current: ready after 52.3 us.
+#. NMOS tail at 1.0 times, the cells as they stand: 51.0 us (start_up_ends misses by 1.0 us).
+#. M16 and M11 twice as wide on a scratch copy: 33.8 us, with the local loop's cost given under M16
+   at the top of the range.
+
+The output starts to rise 12 us after the ramp begins at ss_cold, earlier than refbuf's 17 us, so the
+slew alone carries the miss.

@@ -24,6 +24,10 @@ signoff run signoff/refbuf4.toml || status=1
 echo "== signoff run signoff/refbuf4_layout.toml"
 signoff run signoff/refbuf4_layout.toml || status=1
 
+# Run the rail-to-rail variant on the schematics of its cells
+echo "== signoff run signoff/refbuf_rr.toml"
+signoff run signoff/refbuf_rr.toml || status=1
+
 # Show what is not met or not built yet
 echo "== signoff/pending"
 cat signoff/pending || status=1

@@ -13,12 +13,14 @@ THERMAL_27C = 8.617333e-5 * 300.15
 
 # Helpers
 
-def listing(path, devices):
+def listing(path, devices, currents=None):
     # Use the layout of ngspice's show under altshow, with the kit's subcircuit inside each instance
     lines = []
-    for path_name, kind, values in devices:
+    for index, (path_name, kind, values) in enumerate(devices):
         lines.append(f"m.{path_name}.msky130_fd_pr__{kind}_01v8:")
         lines.append(f"    model              = {path_name}:{kind}_model.5")
+        if currents is not None:
+            lines.append(f"{'id':>11} {currents[index]:>21}")
         for name, value in zip(("vds", "vdsat", "vgs", "vth"), values):
             lines.append(f"{name:>11} {value:>21}")
     path.write_text("\n".join(lines) + "\n")
@@ -136,6 +138,38 @@ def test_exclusion_that_matches_nothing_fails(tmp_path):
 
 def test_excluding_every_device_fails(tmp_path):
     fails(listing(tmp_path / "h.txt", AMPLIFIER), "--temp", 27, "--exclude", "*")
+
+
+# Idle devices
+
+def test_idle_device_is_listed_not_counted(tmp_path):
+    starved = ("xdut.xc.x1.xmp0", "pfet", (0.001, 0.150, 0.700, 0.450))
+    path = listing(tmp_path / "h.txt", AMPLIFIER + [starved], [1.6e-6, 7e-6, 2e-4, -1.6e-4, 3e-12])
+    assert passes(path, "--temp", 27)[0] == pytest.approx(-149.0, abs=0.1)
+    margin, output = passes(path, "--temp", 27, "--idle", "1e-9")
+    assert margin == pytest.approx(91.0, abs=1e-6)
+    assert output.splitlines()[-2].split()[0] == "xdut.xc.x1.xmp0"
+    assert output.splitlines()[-2].endswith("idle")
+
+    # A current above the threshold counts, whatever its sign
+    path = listing(tmp_path / "h.txt", AMPLIFIER + [starved], [1.6e-6, 7e-6, 2e-4, -1.6e-4, -2e-9])
+    assert passes(path, "--temp", 27, "--idle", "1e-9")[0] == pytest.approx(-149.0, abs=0.1)
+
+
+def test_idle_needs_currents(tmp_path):
+    errors = fails(listing(tmp_path / "h.txt", AMPLIFIER), "--temp", 27, "--idle", "1e-9")
+    assert "drain current" in errors
+
+
+@pytest.mark.parametrize("threshold", ["0", "-1e-9", "nan", "some"])
+def test_garbled_idle_threshold_fails(tmp_path, threshold):
+    path = listing(tmp_path / "h.txt", AMPLIFIER, [1.6e-6, 7e-6, 2e-4, -1.6e-4])
+    fails(path, "--temp", 27, "--idle", threshold)
+
+
+def test_every_device_idle_fails(tmp_path):
+    path = listing(tmp_path / "h.txt", AMPLIFIER, [0, 0, 0, 0])
+    fails(path, "--temp", 27, "--idle", "1e-9")
 
 
 # Garbled input

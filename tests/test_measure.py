@@ -313,6 +313,63 @@ def test_linearity_needs_three_points(tmp_path):
     fails("linearity", write(tmp_path / "l.dat", ["vin", "v(vout)"], [(0.1, 0.1), (0.2, 0.2)]))
 
 
+# Static error over each input pair's own range
+
+def ranges_rows(middle=0.9, low_error=0.2e-3, high_error=0.6e-3, step=0.005, top=1.55):
+    # A straight transfer with a step of 2 mV across the midpoint and a bump of its own inside each range;
+    # the tail currents swap linearly over 0.3 V around the midpoint
+    rows = []
+    count = int(round((top - 0.2) / step))
+    for index in range(count + 1):
+        x = 0.2 + index * step
+        y = 0.001 + 0.999 * x + (2e-3 if x > middle else 0.0)
+        if abs(x - 0.45) < 1e-9:
+            y += low_error
+        if abs(x - (middle + 0.4)) < 1e-9:
+            y += high_error
+        share = min(1.0, max(0.0, (x - middle + 0.15) / 0.3))
+        rows.append((x, y, 6e-6 * (1 - share), 6e-6 * share))
+    return rows
+
+
+@pytest.mark.parametrize("low, high", [(0.2e-3, 0.6e-3), (0.6e-3, 0.2e-3)])
+def test_ranges_bumps(tmp_path, low, high):
+    path = write(tmp_path / "r.dat", ["v-sweep", "v(vout)", "pmos_pair", "nmos_pair"], ranges_rows(0.9, low, high))
+    figures = passes("ranges", path)
+    assert figures["vmid_v"] == pytest.approx(0.9, abs=1e-6)
+
+    # A bump of e on one sample moves the line by e / n, so the fit reads a little under e
+    assert figures["err_low_mv"] == pytest.approx(low * 1e3, rel=0.1)
+    assert figures["err_high_mv"] == pytest.approx(high * 1e3, rel=0.1)
+
+
+def test_ranges_leave_the_step_out(tmp_path):
+    path = write(tmp_path / "r.dat", ["v-sweep", "v(vout)", "pmos_pair", "nmos_pair"], ranges_rows(0.8, 0, 0))
+    figures = passes("ranges", path)
+    assert figures["vmid_v"] == pytest.approx(0.8, abs=1e-6)
+    assert figures["err_low_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["err_high_mv"] == pytest.approx(0.0, abs=1e-6)
+
+    # With no gap the upper fit starts on the last sample before the step
+    figures = passes("ranges", path, "--gap", "0")
+    assert figures["err_high_mv"] > 0.1
+
+
+def test_ranges_swapped_pairs_fail(tmp_path):
+    rows = [(x, y, n, p) for x, y, p, n in ranges_rows()]
+    fails("ranges", write(tmp_path / "r.dat", ["v-sweep", "v(vout)", "pmos_pair", "nmos_pair"], rows))
+
+
+def test_ranges_missing_column_fails(tmp_path):
+    rows = [(x, y, p) for x, y, p, n in ranges_rows()]
+    fails("ranges", write(tmp_path / "r.dat", ["v-sweep", "v(vout)", "pmos_pair"], rows))
+
+
+def test_ranges_midpoint_too_near_an_end_fails(tmp_path):
+    rows = ranges_rows(0.25)
+    fails("ranges", write(tmp_path / "r.dat", ["v-sweep", "v(vout)", "pmos_pair", "nmos_pair"], rows))
+
+
 # Settling and slew
 
 def step_file(path, rising, falling, stop=100_000, step=50, extra=()):

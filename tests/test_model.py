@@ -311,3 +311,29 @@ def test_model_without_stimulus_stops(tmp_path):
     result = run_model(tmp_path, TYPICAL, f"+out={tmp_path / 'step.dat'}")
     assert result.returncode != 0
 
+
+
+# Decks of the rail-to-rail variant
+
+def test_rr_decks_place_the_variant(tmp_path):
+    names = bench.write_decks(str(tmp_path), "header.spice", "cells.spice", "rr")
+    assert sorted(names) == ["lfl", "loop", "step"]
+    assert "refbuf_rr.spice" in (tmp_path / "includes.spice").read_text()
+    lfl = (tmp_path / "lfl.sp").read_text()
+    assert "vsw core_rr\n" in lfl and "xsw vdd 0 nb vsw swbias\n" in lfl and "nc pc core\n" not in lfl
+    assert "vout refbuf_rr\n" in (tmp_path / "step.sp").read_text()
+    loop = (tmp_path / "loop.sp").read_text()
+    assert ".include includes.spice\n" in loop and "spice/refbuf_rr.spice" not in loop
+    assert f".include {ROOT / 'benches' / 'rr' / 'midpoint.inc'}\n" in loop
+
+
+def test_refbuf_decks_are_left_as_they_are(tmp_path):
+    bench.write_decks(str(tmp_path), "header.spice", "cells.spice")
+    assert "nc pc core\n" in (tmp_path / "lfl.sp").read_text()
+    assert "vout refbuf\n" in (tmp_path / "step.sp").read_text()
+
+
+@pytest.mark.parametrize("text", ["xdut vdd 0 vin vout vout core\n", "xdut vdd 0 vin vout vout refbuf\n" * 2])
+def test_variant_edit_needs_exactly_one_line(text):
+    with pytest.raises(bench.BenchError):
+        bench.edit("step", text, bench.VARIANTS["rr"]["edits"])

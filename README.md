@@ -79,6 +79,41 @@ yet stands in `signoff/pending`, with its reason. The datasheet (doc/datasheet.r
 corner, the current split, the headroom and mismatch records, the crossings, the four-channel macro,
 the layouts and the model, with its plots.
 
+## Rail-to-rail variant
+
+`refbuf_rr` follows a reference from 0.2 V to VDD - 0.25 V. It keeps refbuf's ports, stages 2 and 3,
+compensation and bias, and its first stage `stage1_rr` adds an NMOS pair that takes over the tail as
+the input rises, with mirrors that hold the loads' and sinks' currents constant. Its core is not
+drawn, so `signoff run signoff/refbuf_rr.toml` judges it on the schematics of its cells, with every
+locked row and the variant's own rows at 0.2 V, at the corner's midpoint (where the two pairs carry
+equal current, found by a .dc sweep in each deck) and at VDD - 0.25 V. Figures are the worst over the
+four corners, from that run.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Phase margin, 1 to 10 nF, three levels | at least 45 deg | 58.3 deg | ff_hot, 10 nF, top |
+| Gain margin, 1 to 10 nF, three levels | at least 10 dB | 10.02 dB | ff_hot, 3.3 nF, 0.2 V |
+| Unity-gain bandwidth at 10 nF, three levels | at least 80 kHz | 297 kHz | ss_cold, midpoint |
+| Local loop at 1 nF, three levels | at least 45 deg | 50.5 deg | ss_cold, midpoint |
+| Kickback recovery at 10 nF, three levels | at most 4.5 us | 1.19 us | ss_cold, 0.2 V |
+| Output stage current over its 0.45 V value, 0.2 V and midpoint | 0.8 to 1.2 | 0.97 to 1.04 | ff_hot, ss_cold |
+| Output stage current over its 0.45 V value, top | 0.8 to 1.2 | 0.69, missed | ff_hot |
+| Quiescent power at the top, tt | at most 1.05 mW | 0.431 mW | tt |
+| Static error, PMOS and NMOS ranges, 1.7 V | at most 0.5 mV | 0.153 / 0.002 mV | fs_hot / ff_hot |
+| Static error, PMOS range, 30 samples at fs_hot | at most 0.5 mV | 1.04 mV, missed | fs_hot |
+| Offset sigma at 0.2 V and at the top, 30 samples | at most 3 mV | 2.19 mV | ss_cold, top |
+| Offset step across the transition, 30 samples | at most 3 mV | 1.36 mV | ff_hot |
+| Saturation of every conducting device, 0.2 V and midpoint | at least 0 mV | 24.8 mV | fs_hot |
+| Saturation of every conducting device, top | at least 0 mV | -254 mV (M16), missed | ff_hot |
+| Ready after a 2 us or 1 ms ramp, input at either end | at most 50 us | 51.0 us, missed | ss_cold, top |
+
+Every locked row holds for the variant on its schematics (worst phase margin 68.5 deg, UGB 304 kHz
+at 0.7 V and ss_cold, settling 8.39 us, static error 0.134 mV, model agreement 9.3 %). The four
+missed rows stand in `signoff/pending` with their attempts: three come from the output stage that
+the variant shares with refbuf, and one from how gradually the PMOS pair hands over its tail. The
+datasheet's Rail-to-rail variant section gives every corner and level, the current split and the
+Gm1 plot.
+
 ## Planted faults
 
 Each fault is a patch in tests/faults that `signoff run` applies to a copy of the project and that
@@ -93,6 +128,7 @@ it.
 | fault_plain_miller | Cm's top plate on o1 (plain Miller) | not caught by its model row any more: model_recover moves from about 0.7 to 1.7 us at ss_cold against 4.5 us (pending list); the fault fails gain_margin, slew_overshoot and psrr on the transistors |
 | fault_mirror_reversed | the 2:3 mirror of stage 2 wired 3:2 | LVS in signoff/core.toml |
 | fault_rb_half | Rb drawn with one of its two segments | LVS in signoff/bias.toml |
+| fault_rr_fold_sources | the fold sources MPC and MPE of stage1_rr on the NMOS side's diode | output_quiescent_range in signoff/refbuf_rr.toml |
 
 ## Model
 
@@ -112,6 +148,7 @@ make lags       # phase lag of each local-loop link at its 1 nF crossover, every
 make model-params    # fit the model at every corner on the extracted core into model/params
 make kickback-record # run the model for 2,000 packets at every corner, summary in doc/kickback_record.rst
 make plots      # draw the datasheet's plots at tt (installs matplotlib)
+make plots-rr   # draw the rail-to-rail variant's Gm1 and bandwidth against the input, every corner
 make test       # what CI runs: the whole signoff run, the pending list and the project's tests
 ```
 
@@ -128,11 +165,11 @@ SIGNOFF OPEN, because every check that fails stands in `signoff/pending`.
 
 | Path | Contents |
 |---|---|
-| xschem/ | bias, stage1, stage2 and stage3 schematics and symbols, xschemrc |
-| spice/ | core.spice, refbuf.spice and refbuf4.spice, the levels above the leaf cells |
-| benches/ | one ngspice deck a bench, measure.py, which reads their waveforms, bias_ready.py, which times the bias's start-up, headroom.py, which reads the operating point, quiescent.py, which finds the output devices in the netlist and averages their drain currents, and model.py with the decks in benches/model/, the model bench |
+| xschem/ | bias, swbias, stage1, stage1_rr, stage2 and stage3 schematics and symbols, xschemrc |
+| spice/ | core.spice, refbuf.spice, refbuf4.spice, core_rr.spice and refbuf_rr.spice, the levels above the leaf cells |
+| benches/ | one ngspice deck a bench, measure.py, which reads their waveforms, bias_ready.py, which times the bias's start-up, headroom.py, which reads the operating point, quiescent.py, which finds the output devices in the netlist and averages their drain currents, and model.py with the decks in benches/model/, the model bench; benches/rr/ holds the rail-to-rail variant's decks and midpoint.inc, which moves a run's input to the corner's midpoint |
 | model/ | refbuf.sv (the model), tb_refbuf.sv (its testbench), fit.py (the parameter fit), record.py (the long kickback record), params/ (one fitted set a corner, written by `make model-params`) |
 | layout/ | core.tcl, bias.tcl and refbuf4.tcl, the Magic scripts that draw the core, the bias and the four-channel cell, and core_png.py, which draws their pictures |
-| signoff/ | refbuf.toml, the locked limits, core.toml and bias.toml (the drawn blocks), refbuf4.toml and refbuf4_layout.toml (four buffers on one bias), pending |
-| doc/ | datasheet, design review, design failures, kickback_record.rst (written by `make kickback-record`), the plots (made by `make plots`, doc/plots.py) and core_layout.png (made by `make layout-png`) |
+| signoff/ | refbuf.toml, the locked limits, core.toml and bias.toml (the drawn blocks), refbuf4.toml and refbuf4_layout.toml (four buffers on one bias), refbuf_rr.toml (the rail-to-rail variant), pending |
+| doc/ | datasheet, design review, design failures, kickback_record.rst (written by `make kickback-record`), the plots (made by `make plots`, doc/plots.py, and `make plots-rr`, doc/plots_rr.py) and core_layout.png (made by `make layout-png`) |
 | tests/ | measurement, quiescent-current, fit, model and record tests, the null runs, and faults/ (deliberate test bugs as patches) |
