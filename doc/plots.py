@@ -70,6 +70,18 @@ def save(fig, out, name):
     say(f"wrote {path} ({width} x {height} pixels)")
 
 
+def start_matplotlib(prog):
+    # Select the file back end and the datasheet's fonts; say so and give False if matplotlib is missing
+    try:
+        import matplotlib
+    except ImportError:
+        sys.stderr.write(f"{prog}: matplotlib is not installed (make plots and make plots-rr install it)\n")
+        return False
+    matplotlib.use("Agg")
+    matplotlib.rcParams.update({"font.size": 9, "axes.titlesize": 10})
+    return True
+
+
 def frequency_text(hertz):
     if hertz >= 1e6:
         return f"{hertz / 1e6:.3g} MHz"
@@ -228,14 +240,8 @@ def main():
     parser.add_argument("--model", required=True, metavar="DIR", help="signoff sim --out of the model run")
     parser.add_argument("--out", required=True, metavar="DIR", help="folder for the PNG files")
     options = parser.parse_args()
-
-    try:
-        import matplotlib
-    except ImportError:
-        sys.stderr.write("plots.py: matplotlib is not installed (make plots installs it)\n")
+    if not start_matplotlib("plots.py"):
         return 1
-    matplotlib.use("Agg")
-    matplotlib.rcParams.update({"font.size": 9, "axes.titlesize": 10})
 
     try:
         if not os.path.isdir(options.out):

@@ -1,23 +1,18 @@
 #!/usr/bin/env python3
 # Rail-to-rail variant: Gm1 and the 10 nF bandwidth against the input level
 
-import argparse
 import os
 import re
 import sys
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
-import measure  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import plots  # noqa: E402
+from plots import PlotError  # noqa: E402
 
 CORNERS = (("tt", "tab:blue"), ("ss_cold", "tab:green"), ("ff_hot", "tab:red"), ("fs_hot", "tab:purple"))
 FOLDER = re.compile(r"^(?P<corner>[a-z_]+?)_cload_10n_vref_(?P<level>[0-9.]+)$")
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 SOURCES = "Schematic of bias, swbias and core_rr, loop bench at CL = 10 nF, make plots-rr."
-
-
-class PlotError(Exception):
-    pass
 
 
 def figures(folder):
@@ -59,12 +54,7 @@ def read_runs(runs):
 
 
 def draw(table, out):
-    import matplotlib
-    matplotlib.use("Agg")
-    matplotlib.rcParams.update({"font.size": 9, "axes.titlesize": 10})
-    import matplotlib.pyplot as pyplot
-
-    fig, (top, bottom) = pyplot.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=100)
+    fig, (top, bottom) = plots.figure(2)
     for corner, color in CORNERS:
         levels, gm1, ugb = zip(*table[corner])
         top.plot(levels, gm1, color=color, label=corner)
@@ -77,23 +67,17 @@ def draw(table, out):
     bottom.axhline(80, color="0.5", linestyle=":")
     for axis in (top, bottom):
         axis.grid(True, color="0.9")
-    fig.text(0.01, 0.01, SOURCES, fontsize=8, color="0.3", ha="left", va="bottom")
+    plots.caption(fig, SOURCES)
     fig.tight_layout(rect=(0, 0.04, 1, 1))
-    path = os.path.join(out, "rr_gm1.png")
-    fig.savefig(path, dpi=100)
-    pyplot.close(fig)
-    print(f"plots_rr: wrote {path}", flush=True)
+    plots.save(fig, out, "rr_gm1.png")
 
 
 def main():
-    parser = measure.Parser(prog="plots_rr.py", description="Draw the rail-to-rail variant's Gm1 plot.")
-    parser.add_argument("--runs", required=True, metavar="DIR", help="signoff sim --out of the loop runs")
+    parser = plots.measure.Parser(prog="plots_rr.py", description="Draw the rail-to-rail variant's Gm1 plot.")
+    parser.add_argument("--runs", required=True, metavar="DIR", help="signoff sim --out of the gm1 runs")
     parser.add_argument("--out", required=True, metavar="DIR", help="folder for the PNG file")
     options = parser.parse_args()
-    try:
-        import matplotlib  # noqa: F401
-    except ImportError:
-        sys.stderr.write("plots_rr.py: matplotlib is not installed (make plots-rr installs it)\n")
+    if not plots.start_matplotlib("plots_rr.py"):
         return 1
     try:
         if not os.path.isdir(options.out):

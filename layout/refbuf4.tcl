@@ -14,16 +14,17 @@ set band_space 1.6
 set band_left -30.0
 set band_right 720.0
 
-# Core taps: net, shift from the label along its track, lowest metal, strap width.
+# Core taps: net, what the tap's x is measured from (the net's label, or the core's origin), that x,
+# lowest metal, strap width.
 # Every tap but nb is the via at the left end of its track, 0.2 um right of the label. nb's track runs
-# on to the left, clear of the core's joins, so that its strap crosses no o1 or o3 join; its entry is
-# the tap's x in core coordinates rather than a shift, between the joins and the vdd strap.
+# on to the left, clear of the core's joins, so that its strap crosses no o1 or o3 join; its tap sits
+# between the joins and the vdd strap.
 set core_taps {
-    vdd  0.2 3 1.6
-    vss  0.2 3 1.6
-    nb  -9.0 2 0.5
-    pb   0.2 3 0.5
-    pc   0.2 3 0.5
+    vdd  label  0.2 3 1.6
+    vss  label  0.2 3 1.6
+    nb   core  -9.0 2 0.5
+    pb   label  0.2 3 0.5
+    pc   label  0.2 3 0.5
 }
 
 # Channel ports: core net, port, lane height above the out track and riser x in core coordinates,
@@ -229,13 +230,16 @@ foreach {net x} $bias_taps {
 }
 
 puts "refbuf4: strapping the cores"
-# Strap each tap straight to its lines; nb first runs its track out to the left on metal 2
+# Strap each tap straight to its lines; a tap placed away from its label (nb) first runs the net's
+# track out to it on metal 2
 foreach k [dict keys $channels] {
-    foreach {net shift level width} $core_taps {
+    foreach {net from tap_x level width} $core_taps {
         lassign [dict get $core_labels $net] label_x label_y
-        set tap_x [expr {$level == 2 ? $shift : $label_x + $shift}]
+        if {$from eq "label"} {
+            set tap_x [expr {$label_x + $tap_x}]
+        }
         lassign [spot $k $tap_x $label_y] x y
-        if {$level == 2} {
+        if {$from eq "core"} {
             lassign [spot $k $label_x $label_y] end_x
             hwire m2 $x $end_x $y 0.4
         }
