@@ -8,8 +8,9 @@ the drawn core (R to U), of the review of the output-stage attempts (V to Y), of
 o1 clamp and the new start-up (CL1 to CL5), of the review of four buffers on one bias (FC1 to FC8,
 with FC9 found on the extraction), of the review of the rail-to-rail and power-down plan (RR1 to RR4,
 with PD1 for the power-down variant, which is not built) and of the review of the rail-to-rail cells
-as drawn in their schematics (RR5 to RR9). Rows RR1 to RR9 take their figures from
-``signoff run signoff/refbuf_rr.toml`` on the schematics of the variant's cells. Each row gives the case
+as drawn in their schematics (RR5 to RR9). Rows RR1 to RR10 take their figures from
+``signoff run signoff/refbuf_rr.toml`` on the schematics of the variant's cells, except the failing
+cases of RR6 to RR9, which come from the review's own decks of the same schematics. Each row gives the case
 that fails, its severity, the fix or the reason for none, and the test or run that covers it.
 
 Unless a row says otherwise, figures come from ``signoff run signoff/refbuf.toml`` on the extracted

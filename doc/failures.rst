@@ -505,7 +505,7 @@ peak to 1.16 times but still left 9.7 dB at ff_hot.
 Rail-to-rail: offset in the NMOS range
 --------------------------------------
 With that third, the offset sigma at VDD - 0.25 V was 3.44 mV at tt (40 samples) and 4.05 mV at
-ss_cold (30 samples) against 3 mV, while the PMOS range gave 1.9 to 2.2 mV. A 1 mV shift on one
+ss_cold (30 samples) against 3 mV on a scratch netlist of the schematic, while the PMOS range gave 1.9 to 2.2 mV. A 1 mV shift on one
 gate at a time showed the loads M9 and M10 to be the largest term: 1.18 mV at the output per mV in the
 PMOS range and 1.90 mV in the NMOS range, where the NMOS pair's gm was 20 % lower. Loads of four times
 the area (28/8) brought the NMOS range to 2.09 mV but cost 1.5 to 2 dB of gain margin at 10 nF
@@ -528,8 +528,8 @@ moves by at most 11 % and the output stage's by at most 7 %, both at ss_cold (sc
 
 Rail-to-rail: gain margin through the steering mirrors
 ------------------------------------------------------
-The review of the cells found the gain margin at the midpoint 9.5 dB at ff_hot and 3.3 nF, and 9.1 dB
-inside the transition at 2.2 nF. The input's common mode moves the tail, the switch's current
+The review of the cells found, on its own decks of the schematic, the gain margin at the midpoint
+9.5 dB at ff_hot and 3.3 nF, and 9.1 dB inside the transition at 2.2 nF. The input's common mode moves the tail, the switch's current
 follows, and the mirrors return lagging copies of it to the folds and the NMOS pair, which cancel
 less and less towards the loop's crossover. With the mirror gates held at AC ground the margin came
 back to 10.2 dB. The three mirror gates now take the diode's voltage through 300 kOhm with 4.6 pF (115 kHz),
@@ -548,7 +548,8 @@ Rail-to-rail: M16 at the top of the range
 -----------------------------------------
 At VDD - 0.25 V the output device M16 has 0.25 V across it against a Vdsat of 0.38 V at tt and 0.49 V
 at ff_hot in the kit's model, and the output stage's current falls to 0.70 of its value at 0.45 V at
-ff_hot and 0.72 at fs_hot (0.84 at tt), against 0.8. The stage-1 cell cannot change this: the
+ff_hot and 0.72 at fs_hot (0.84 at tt), against 0.8 (scratch netlist; ``signoff run
+signoff/refbuf_rr.toml`` gives 0.69, 0.72 and 0.83). The stage-1 cell cannot change this: the
 current is set by M16's gate voltage, which stage 2 holds. Three attempts were made on scratch
 netlists of the schematic:
 
@@ -564,9 +565,10 @@ until the output stage is resized for both products together.
 
 Rail-to-rail: static error under mismatch
 -----------------------------------------
-The review found the static error over the PMOS pair's own range within 0.5 mV on the nominal
-netlist (0.02 to 0.12 mV), but over 0.5 mV in 6 of 30 samples at tt (worst 0.94 mV) and 10 of 30 at
-fs_hot. The PMOS pair runs at a gm/Id of about 10 V^-1, so the steering follows the input by one
+The review found, on its own decks of the schematic, the static error over the PMOS pair's own
+range within 0.5 mV on the nominal netlist (0.02 to 0.12 mV), but over 0.5 mV in 6 of 30 samples at
+tt (worst 0.94 mV) and 10 of 30 at fs_hot; the row static_error_pmos_range_mismatch of
+``signoff run signoff/refbuf_rr.toml`` also finds 10 of 30 at fs_hot (worst 1.04 mV). The PMOS pair runs at a gm/Id of about 10 V^-1, so the steering follows the input by one
 e-fold in about 0.1 V, and at 0.15 V under the midpoint the pair still carries only 60 to 80 % of the
 tail. Its Gm1 is that much lower there, and a sample's offset, which the loads set, grows with it
 (from 5.06 mV at 0.2 V to 8.37 mV at 0.80 V in the worst sample). A sharper switch does not help, since
