@@ -7,11 +7,12 @@ since (P1 to P6 for the class-AB proposal, Q1 to Q8 for the circuit as built), o
 the drawn core (R to U), of the review of the output-stage attempts (V to Y), of the review of the
 o1 clamp and the new start-up (CL1 to CL5), of the review of four buffers on one bias (FC1 to FC8,
 with FC9 found on the extraction), of the review of the rail-to-rail and power-down plan (RR1 to RR4,
-with PD1 for the power-down variant, which is not built) and of the review of the rail-to-rail cells
-as drawn in their schematics (RR5 to RR9). Rows RR1 to RR10 take their figures from
-``signoff run signoff/refbuf_rr.toml`` on the schematics of the variant's cells, except the failing
-cases of RR6 to RR9, which come from the review's own decks of the same schematics. Each row gives the case
-that fails, its severity, the fix or the reason for none, and the test or run that covers it.
+with PD1 for the power-down variant, which is not built), of the review of the rail-to-rail cells
+as drawn in their schematics (RR5 to RR9) and of the review of the documents' statements (DS1).
+Rows RR1 to RR10 take their figures from ``signoff run signoff/refbuf_rr.toml`` on the schematics of
+the variant's cells, except the failing cases of RR6 to RR9, which come from the review's own decks of
+the same schematics. Each row gives the case that fails, its severity, the fix or the reason for none,
+and the test or run that covers it.
 
 Unless a row says otherwise, figures come from ``signoff run signoff/refbuf.toml`` on the extracted
 core with the bias simulated from its schematic, at tt, ss_cold, ff_hot and fs_hot. "Scratch
@@ -478,4 +479,9 @@ simulated directly with the kit's models.
        xhigh_po, and none of refbuf's runs has shown the false point.
      - model_agreement in signoff/refbuf_rr.toml (met at every corner, 9.3 % worst). Not covered for
        the core of record, whose change would need the core redrawn.
-
+   * - DS1
+     - Datasheet and README claimed more than their runs: step crosstalk rising only, 10 nF start-up
+       at 0.45 V only, model agreement at 10 nF only.
+     - Low
+     - Each statement names its condition.
+     - No test: documents only.

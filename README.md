@@ -43,8 +43,8 @@ come from the real-number model, fitted on the extracted cells at each corner by
 | Kickback recovery, 10 nF (function_tt) | at most 4.5 us | 0.77 us | tt |
 | Kickback recovery, 10 nF (function) | at most 4.5 us | 1.22 us | ss_cold |
 | Ringing 20 to 25 us after a 10 mV step | at most 0.1 mV | under 3e-6 mV | all |
-| Ready after a 2 us or 1 ms supply ramp | at most 50 us | 28.5 us | ss_cold, 2 us |
-| Model's 1 % settling time against the transistors' (model) | at most 15 % | 3.0 % | ff_hot |
+| Ready after a 2 us or 1 ms supply ramp, 10 nF, 0.45 V input (a 0.7 V input takes longer) | at most 50 us | 28.5 us | ss_cold, 2 us |
+| Model's 1 % settling time against the transistors', 10 nF (model) | at most 15 % | 3.0 % | ff_hot |
 | Model's kickback recovery, 10 nF (model, project row) | at most 4.5 us | 0.73 us | ss_cold |
 | Local loop margin, 1 to 10 nF, 0.2 to 0.7 V (project row) | at least 45 deg | 47.8 deg | ss_cold, 1 nF, 0.7 V |
 | Gain margin, 1 to 10 nF, 0.2 to 0.7 V (project row) | at least 10 dB | 10.25 dB | ff_hot, 10 nF, 0.2 V |
@@ -66,7 +66,7 @@ come from the real-number model, fitted on the extracted cells at each corner by
 | Four channels: crosstalk from one channel's packets, 1 and 10 nF | at most 50 uV | 10.0 uV (9.9 uV on the top cell) | ss_cold, 1 nF |
 | Four channels: every channel ready after a supply ramp | at most 50 us | 41.5 us | ss_cold, 10 nF, 2 us |
 | Four channels: every channel's kickback recovery, all taking packets | at most 4.5 us | 2.34 us | ss_cold, 1 nF |
-| Four channels: crosstalk from a 200 mV step (printed) | at most 50 uV | 19.9 uV | fs_hot, 1 nF |
+| Four channels: crosstalk from a 200 mV rising step, 0.45 to 0.65 V (printed) | at most 50 uV | 19.9 uV | fs_hot, 1 nF |
 | Four channels: quiescent power (printed) | at most 4.2 mW | 2.52 mW | ff_hot |
 
 The offset rows read on the draws of their 30 fixed seeds; 210 seeds of the same decks give 2.39 mV at
